@@ -1,0 +1,95 @@
+SALFA adc: whole converter, 64-sample coherent sine at 31/64 fs, -1 dBFS
+* Whole converter on transistors (cells/salfa_adc.spice). Figures:
+*   power_mw     both supplies, mean over the counted window (this deck)
+*   enob, code_errors   from scripts/adc_post.py, which reads adc_out.txt
+*                and adc_params.txt written below.
+* Stimulus (architecture: ENOB): coherent input at 31/64 fclk, -1 dBFS =
+* 178.25 mV peak differential, CM VCC-0.45 V, 50 ohm a side. The input
+* phase is stated once: the sine crosses zero rising at the 50 % point of
+* the first counted falling CLK edge plus the typical aperture delay TAP,
+* the CLK-pin-to-sampling-instant delay measured by the tha bench at
+* typical (run: signoff sim signoff/salfa.toml tha --corner typ). It is the
+* same at every corner and is never tuned for a figure.
+* Clock: CML 400 mVppd, CM VCC-0.3 V, 30 ps edges, 50 ohm a side; CLK starts
+* high (track) and its falling edges sample. Latency: sample n is on DP/DN
+* from the rising edge 1.5 periods after its falling edge; the post script
+* strobes DP/DN 2 periods plus TSTROBE after that falling edge.
+.param fclk = 2e9
+.param tap = 21p
+.param tstrobe = 100p
+.param nwarm = 6
+.param nsamp = 64
+.param tper = {1/fclk}
+.param tedge = 30p
+.param tfall0 = {0.5/fclk}
+.param tfirst = {tfall0 + nwarm/fclk + tedge/2}
+.param fin = {31/64*fclk}
+.param amp = 0.17825
+.param phdeg = {-360*fin*(tfirst + tap)}
+.param tstop = {tfirst + (nsamp + 3)/fclk}
+.include $ROOT/cells/salfa_adc.spice
+
+Vcc VCC 0 {vdd}
+Vdl VDDL 0 {vdd_logic}
+* VREF: the host's 1.2 V bandgap through 1 kohm
+Vref VREFS 0 1.2
+Rref VREFS VREF 1k
+* TRIM = 8 (reset code) from 1.2 V CMOS drivers (about 200 ohm)
+Vt3 T3S 0 {vdd_logic}
+Rt3 T3S TRIM3 200
+Rt2 TRIM2 0 200
+Rt1 TRIM1 0 200
+Rt0 TRIM0 0 200
+* input: sine at the source, 50 ohm a side
+Vip VIPS 0 dc {vdd-0.45} sin({vdd-0.45} {amp/2} {fin} 0 0 {phdeg})
+Vin VINS 0 dc {vdd-0.45} sin({vdd-0.45} {-amp/2} {fin} 0 0 {phdeg})
+Rip VIPS VINP 50
+Rin VINS VINN 50
+* clock: starts high, first falling edge at tfall0
+Vckp CKPS 0 dc {vdd-0.2} pulse({vdd-0.2} {vdd-0.4} {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
+Vckn CKNS 0 dc {vdd-0.4} pulse({vdd-0.4} {vdd-0.2} {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
+Rckp CKPS CLKP 50
+Rckn CKNS CLKN 50
+XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
++ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 salfa_adc
+* host receiver load on each output
+Cdp0 DP0 0 50f
+Cdn0 DN0 0 50f
+Cdp1 DP1 0 50f
+Cdn1 DN1 0 50f
+Cdp2 DP2 0 50f
+Cdn2 DN2 0 50f
+Cdp3 DP3 0 50f
+Cdn3 DN3 0 50f
+Cdp4 DP4 0 50f
+Cdn4 DN4 0 50f
+
+* bias lines: a hint for the operating point (docs/failures.md)
+.nodeset v(xadc.vbn)=0.45 v(xadc.vbnh)=0.9 v(xadc.vcas)={vdd-0.35} v(xadc.ilref)={vdd-1.0}
+.options method=gear reltol=1e-3
+.save v(DP0) v(DN0) v(DP1) v(DN1) v(DP2) v(DN2) v(DP3) v(DN3) v(DP4) v(DN4) i(Vcc) i(Vdl)
+.csparam c_fclk = {fclk}
+.csparam c_tfirst = {tfirst}
+.csparam c_tap = {tap}
+.csparam c_tstrobe = {tstrobe}
+.csparam c_nsamp = {nsamp}
+.csparam c_amp = {amp}
+.csparam c_tstop = {tstop}
+.csparam c_vdd = {vdd}
+.csparam c_vddl = {vdd_logic}
+.control
+* the run's parameters, written before any analysis (no scale vector)
+wrdata adc_params.txt c_fclk c_tfirst c_tap c_tstrobe c_nsamp c_amp
+tran 10p $&c_tstop
+let d0 = v(DP0) - v(DN0)
+let d1 = v(DP1) - v(DN1)
+let d2 = v(DP2) - v(DN2)
+let d3 = v(DP3) - v(DN3)
+let d4 = v(DP4) - v(DN4)
+wrdata adc_out.txt d0 d1 d2 d3 d4
+meas tran icc avg i(Vcc) from=$&c_tfirst to=$&c_tstop
+meas tran idl avg i(Vdl) from=$&c_tfirst to=$&c_tstop
+let power_mw = -(icc*c_vdd + idl*c_vddl)*1000
+print power_mw
+.endc
+.end

@@ -1,0 +1,159 @@
+* comparator_tran: decisions at 2 GS/s, supply current, and Vce at 2.625 V
+* Phase 1 (0 to 5 ns, VCC = {vdd}): clock 2 GS/s from a CML driver (L1 pulse
+* with 30 ps edges through 50 ohm into emitter followers -> L2). Input
+* difference +-6 mV (half an LSB), sign changing every cycle; each new value
+* arrives 100 ps after the CK falling edge (the T/H hold start) with a 30 ps
+* edge, through 30 ohm a side at CM VCC-1.12 V, and is latched 150 ps later
+* on the CK rising edge. QP-QN is read 50 ps before the next latch edge.
+* tran_errors counts wrong decisions over cycles 2..9 (cycle 1 starts from DC).
+* supply_ma = mean DUT VCC current over cycles 2..9 (bench VBN diode excluded).
+* q_margin_v = smallest |QP-QN| at the read instants; clk_to_q_ps = latch
+* edge (CKP-CKN rising through 0) to QP-QN crossing 0, at 2.25 ns.
+* Phase 2 (5.5 to 14 ns): VCC ramps to 2.625 V (5.0-5.5 ns), then the input
+* difference sweeps slowly -0.8 V -> +0.8 V -> -0.8 V while clocked;
+* vce_max_v = largest collector-emitter voltage of any npn in the DUT over
+* the whole run (terminal nodes c and e).
+* tail_vds_max_v = largest drain voltage of the three lv nMOS tails.
+* Every bench level is referred to the VCC node, so the ramp moves them all.
+.param tck=500p
+VCC vcc 0 pwl(0 {vdd} 5n {vdd} 5.5n 2.625)
+VDL vdl 0 {vdd_logic}
+RDL vdl 0 10k
+* DUT supply through a 0 V ammeter
+VID vcc vccd 0
+*
+* ---- bias lines (as cells/bias.spice gives them)
+IBN vccd vbn_i 100u
+VBNI vbn_i vbn 0
+XMBN vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+VCS vcc vcas_s 0.35
+RCS vcas_s vcas 20
+*
+* ---- clock: L1 pulses (VCC / VCC-0.3), 30 ps edges, 50 ohm, emitter followers
+* CK rising at 250 ps + k*500 ps (latch edges), falling at k*500 ps.
+VCKP ckp_s vcc pulse(-0.3 0 235p 30p 30p 220p {tck})
+VCKN ckn_s vcc pulse(0 -0.3 235p 30p 30p 220p {tck})
+RCKP ckp_s ckp_b 50
+RCKN ckn_s ckn_b 50
+XQFP vcc ckp_b ckp 0 npn13G2 Nx=2
+XQFN vcc ckn_b ckn 0 npn13G2 Nx=2
+IFP ckp 0 1m
+IFN ckn 0 1m
+XWCP ckp 0 cparasitic c=20f
+XWCN ckn 0 cparasitic c=20f
+*
+* ---- inputs: CM VCC-1.12 V; small toggle +-6 mV (phase 1) plus the slow
+* overrange sweep +-0.8 V (phase 2); differential split +-1/2 a side
+VCM vcc cm 1.12
+* small: +6 mV in cycles 0,2,4..., -6 mV in 1,3,5...; edges at k*500p+85p..115p
+VSM vsm 0 pulse(6m -6m 85p 30p 30p 470p 1n)
+VBG vbg 0 pwl(0 0 6n 0 8n -0.8 12n 0.8 14n -0.8)
+EIP inp_s cm vol='0.5*(v(vsm)+v(vbg))'
+EIN inn_s cm vol='-0.5*(v(vsm)+v(vbg))'
+RIP inp_s inp 30
+RIN inn_s inn 30
+*
+* ---- DUT
+XDUT vccd 0 inp inn ckp ckn qp qn vbn vcas comparator
+*
+* ---- output load: three encoder gate inputs a side (npn bases of single-level
+* ECL gates against a VCC-0.15 V reference, 0.3 mA tails) + 20 fF wire
+VREFL vcc refl 0.15
+XWQP qp 0 cparasitic c=20f
+XWQN qn 0 cparasitic c=20f
+XGP1 vgp1 qp gp1 0 npn13G2 Nx=1
+XGR1 vgr1 refl gp1 0 npn13G2 Nx=1
+IGP1 gp1 0 300u
+XGP2 vgp1 qp gp2 0 npn13G2 Nx=1
+XGR2 vgr1 refl gp2 0 npn13G2 Nx=1
+IGP2 gp2 0 300u
+XGP3 vgp1 qp gp3 0 npn13G2 Nx=1
+XGR3 vgr1 refl gp3 0 npn13G2 Nx=1
+IGP3 gp3 0 300u
+XGN1 vgn1 qn gn1 0 npn13G2 Nx=1
+XGS1 vgs1 refl gn1 0 npn13G2 Nx=1
+IGN1 gn1 0 300u
+XGN2 vgn1 qn gn2 0 npn13G2 Nx=1
+XGS2 vgs1 refl gn2 0 npn13G2 Nx=1
+IGN2 gn2 0 300u
+XGN3 vgn1 qn gn3 0 npn13G2 Nx=1
+XGS3 vgs1 refl gn3 0 npn13G2 Nx=1
+IGN3 gn3 0 300u
+RGP1 vcc vgp1 330
+RGR1 vcc vgr1 330
+RGN1 vcc vgn1 330
+RGS1 vcc vgs1 330
+*
+.save v(vcc) v(inp) v(inn) v(ckp) v(ckn) v(qp) v(qn) i(vid) i(vbni)
+.save v(xdut.tail) v(xdut.ca) v(xdut.cb) v(xdut.pp) v(xdut.pn)
+.save v(xdut.mp) v(xdut.mn) v(xdut.mde) v(xdut.mle) v(xdut.mt)
+.save v(xdut.sde) v(xdut.sle) v(xdut.st) v(vcas) v(vsm)
+.control
+tran 0.5p 14n
+* decisions: cycle k input valid from k*500p+115p, latched at k*500p+250p,
+* read at k*500p+700p; expected sign = sign of the small input
+let qd = v(qp) - v(qn)
+let errs = 0
+let qmin = 1
+let k = 1
+while k < 9
+  let tr = k*500e-12 + 700e-12
+  let ti = k*500e-12 + 200e-12
+  meas tran qv find qd at=$&tr
+  meas tran iv find v(vsm) at=$&ti
+  if qv*iv <= 0
+    let errs = errs + 1
+  end
+  if abs(qv) < qmin
+    let qmin = abs(qv)
+  end
+  let k = k + 1
+end
+echo tran_errors = $&errs
+echo q_margin_v = $&qmin
+* latch edge (CKP-CKN rising through 0 at 2.25 ns) to QP-QN crossing 0
+let ckd = v(ckp) - v(ckn)
+meas tran tck when ckd=0 rise=1 td=2.1n
+meas tran tq when qd=0 cross=1 td=2.1n
+let clk_to_q_ps = (tq - tck)*1e12
+echo clk_to_q_ps = $&clk_to_q_ps
+meas tran ivcc avg i(vid) from=500p to=4.5n
+meas tran ibn avg i(vbni) from=500p to=4.5n
+let supply_ma = (ivcc - ibn)*1000
+echo supply_ma = $&supply_ma
+* Vce of every DUT npn (terminal c minus terminal e)
+let vce1 = v(xdut.ca) - v(xdut.tail)
+let vce2 = v(xdut.cb) - v(xdut.tail)
+let vce3 = v(xdut.pn) - v(xdut.ca)
+let vce4 = v(xdut.pp) - v(xdut.cb)
+let vce5 = v(xdut.mn) - v(xdut.mde)
+let vce6 = v(xdut.mp) - v(xdut.mde)
+let vce7 = v(xdut.mn) - v(xdut.mle)
+let vce8 = v(xdut.mp) - v(xdut.mle)
+let vce9 = v(xdut.mde) - v(xdut.mt)
+let vce10 = v(xdut.mle) - v(xdut.mt)
+let vce11 = v(qn) - v(xdut.sde)
+let vce12 = v(qp) - v(xdut.sde)
+let vce13 = v(qn) - v(xdut.sle)
+let vce14 = v(qp) - v(xdut.sle)
+let vce15 = v(xdut.sde) - v(xdut.st)
+let vce16 = v(xdut.sle) - v(xdut.st)
+let vmx = 0
+foreach nm vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8 vce9 vce10 vce11 vce12 vce13 vce14 vce15 vce16
+  let t = vecmax($nm)
+  echo vmax_$nm = $&t
+  if t > vmx
+    let vmx = t
+  end
+end
+echo vce_max_v = $&vmx
+* largest drain voltage of the lv nMOS tails (1.2 V devices)
+let vdp = vecmax(v(xdut.tail))
+let vdm = vecmax(v(xdut.mt))
+let vds = vecmax(v(xdut.st))
+let vdt = vdp > vdm ? vdp : vdm
+let vdt = vdt > vds ? vdt : vds
+echo tail_vds_max_v = $&vdt
+meas tran vcc_hi find v(vcc) at=13n
+.endc
+.end

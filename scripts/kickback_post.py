@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Post script of the kickback bench: ladder tap error 100 ps after the latch edge.
+
+Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
+  kick_params.txt  fclk, tfall0, tedge, nwarm, ncount, tafter
+  kick_dc.txt      operating point (clock stopped): the 31 comparator tap
+                   pairs A_k - B_(32-k), then the 66 single taps A0, B0, ..., A32, B32
+  kick_tran.txt    the same vectors against time, clock running
+The latch edge n is the CLK pin's rising edge, 50 % at
+tfall0 + (n + 1/2)/fclk + tedge/2; edges nwarm .. nwarm+ncount-1 are counted,
+each read tafter later. Prints tap_error_mv (worst pair) and tap_error_se_mv
+(worst single tap), each the largest magnitude of (value - DC value).
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import salfa_meas as m  # noqa: E402
+
+PARAMS = ("fclk", "tfall0", "tedge", "nwarm", "ncount", "tafter")
+N_PAIRS = 31
+N_TAPS = 66
+
+
+def read_times(p):
+    per = 1 / p["fclk"]
+    n = np.arange(int(round(p["nwarm"])), int(round(p["nwarm"] + p["ncount"])))
+    return p["tfall0"] + (n + 0.5) * per + p["tedge"] / 2 + p["tafter"]
+
+
+def worst_deviation(t, waves, dc, times):
+    """Largest |wave(time) - dc| over all waves and times, with (wave, time) index."""
+    dev = np.array([np.interp(times, t, w) - d for w, d in zip(waves, dc)])
+    flat, i = m.worst_abs(dev.ravel())
+    return flat, divmod(i, len(times))
+
+
+def measure(folder):
+    folder = Path(folder)
+    p = m.load_params(folder / "kick_params.txt", PARAMS)
+    dc_rows = m.load_wrdata(folder / "kick_dc.txt", N_PAIRS + N_TAPS)
+    dc = dc_rows[0, 1::2]
+    t, waves = m.load_waves(folder / "kick_tran.txt", N_PAIRS + N_TAPS)
+    times = read_times(p)
+    if times[-1] > t[-1]:
+        raise m.MeasureError("the record ends before the last counted latch edge")
+    pair, (k, _) = worst_deviation(t, waves[:N_PAIRS], dc[:N_PAIRS], times)
+    single, _ = worst_deviation(t, waves[N_PAIRS:], dc[N_PAIRS:], times)
+    return {"tap_error_mv": pair * 1e3, "tap_error_se_mv": single * 1e3, "worst_comparator": k + 1}
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("kickback_post: no folder (set SIGNOFF_DIR or give one)", file=sys.stderr)
+        return 1
+    try:
+        r = measure(folder)
+    except m.MeasureError as exc:
+        print(f"kickback_post: {exc}", file=sys.stderr)
+        return 1
+    print(f"worst pair: comparator {r['worst_comparator']}")
+    print(f"tap_error_mv = {r['tap_error_mv']:.4f}")
+    print(f"tap_error_se_mv = {r['tap_error_se_mv']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,194 @@
+"""SALFA measurements: the figures that the project's own scripts compute.
+
+Everything here reads what an ngspice deck wrote (wrdata text files) and
+returns numbers; the benches' post scripts print them as `name = number`.
+Definitions follow the architecture plan (section ENOB):
+
+* ENOB: 64-point FFT of the output codes, no window; SINAD is the power of
+  the signal bin over the power of every other bin but DC;
+  ENOB = (SINAD_dB - 1.76) / 6.02.
+* code error: an output sample more than 1 LSB from the ideal code of the
+  input at its sampling instant.
+* Ideal 5-bit quantiser of the plan: thresholds (k - 16) * LSB for
+  k = 1..31, LSB = 12.5 mV (full scale 400 mV); the code is the number of
+  thresholds below the input.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+LSB_V = 0.0125
+N_BITS = 5
+N_CODES = 1 << N_BITS
+
+
+class MeasureError(Exception):
+    """An input that can't be measured: missing, empty, garbled or short."""
+
+
+# ---------------------------------------------------------------- input files
+
+def load_wrdata(path, ncols: int | None = None) -> np.ndarray:
+    """Read an ngspice `wrdata` text file into a 2-D array.
+
+    wrdata writes, for every vector, a scale column and a value column, so a
+    file of k vectors has 2k columns. ncols, if given, is the expected count
+    of vectors. Raises MeasureError on a missing, empty or garbled file.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing (did the simulation run?)")
+    rows = []
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: not a row of numbers: {line[:60]!r}") from None
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    width = len(rows[0])
+    if any(len(r) != width for r in rows):
+        raise MeasureError(f"{path}: rows of unequal length")
+    if width % 2:
+        raise MeasureError(f"{path}: {width} columns, not scale/value pairs")
+    if ncols is not None and width != 2 * ncols:
+        raise MeasureError(f"{path}: {width // 2} vectors, expected {ncols}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return data
+
+
+def load_waves(path, ncols: int):
+    """Time axis and value columns of a wrdata file written from a transient."""
+    data = load_wrdata(path, ncols)
+    t = data[:, 0]
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path}: time axis not increasing")
+    return t, [data[:, 2 * i + 1] for i in range(ncols)]
+
+
+def load_params(path, names):
+    """Scalars written by a deck as one wrdata row (`wrdata FILE a b c`)."""
+    data = load_wrdata(path, len(names))
+    if data.shape[0] != 1:
+        raise MeasureError(f"{path}: {data.shape[0]} rows, expected one row of {len(names)} scalars")
+    return dict(zip(names, (float(v) for v in data[0, 1::2])))
+
+
+# ---------------------------------------------------------------- codes
+
+def gray_to_bin(g):
+    """Binary value of a Gray code (scalar or integer array)."""
+    g = np.asarray(g, dtype=int)
+    b = g.copy()
+    shift = g >> 1
+    while np.any(shift):
+        b ^= shift
+        shift >>= 1
+    return b
+
+
+def bin_to_gray(b):
+    b = np.asarray(b, dtype=int)
+    return b ^ (b >> 1)
+
+
+def strobe_bits(t, diffs, times, min_level=0.05):
+    """Logic value of each differential output at each strobe time.
+
+    diffs: list of differential waveforms (bit 0 first). A level smaller
+    than min_level volts at a strobe is no logic value: that sample's code
+    is returned as -1 (counted as an error, never as a guess).
+    """
+    times = np.asarray(times, dtype=float)
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("strobe times lie outside the simulated interval")
+    gray = np.zeros(len(times), dtype=int)
+    bad = np.zeros(len(times), dtype=bool)
+    for bit, d in enumerate(diffs):
+        v = np.interp(times, t, d)
+        bad |= np.abs(v) < min_level
+        gray |= (v > 0).astype(int) << bit
+    codes = gray_to_bin(gray)
+    codes[bad] = -1
+    return codes
+
+
+def ideal_codes(v, lsb=LSB_V):
+    """Codes of the plan's ideal 5-bit quantiser for input voltages v."""
+    v = np.asarray(v, dtype=float)
+    return np.clip(np.floor(v / lsb).astype(int) + N_CODES // 2, 0, N_CODES - 1)
+
+
+def code_errors(codes, ideal):
+    """Count of samples more than 1 LSB from the ideal code (-1 counts)."""
+    codes = np.asarray(codes)
+    ideal = np.asarray(ideal)
+    if codes.shape != ideal.shape:
+        raise MeasureError(f"{codes.shape[0]} codes against {ideal.shape[0]} ideal codes")
+    return int(np.sum((codes < 0) | (np.abs(codes - ideal) > 1)))
+
+
+# ---------------------------------------------------------------- spectra
+
+def sinad_db(x, signal_bin):
+    """SINAD of a record: signal bin over all other bins but DC (no window)."""
+    x = np.asarray(x, dtype=float)
+    n = len(x)
+    if n < 8:
+        raise MeasureError(f"{n} samples are too few for a spectrum")
+    if not 0 < signal_bin <= n // 2:
+        raise MeasureError(f"signal bin {signal_bin} outside 1..{n // 2}")
+    p = np.abs(np.fft.rfft(x)) ** 2
+    sig = p[signal_bin]
+    other = p[1:].sum() - sig
+    if sig <= 0:
+        raise MeasureError("no power in the signal bin")
+    if other <= 0:
+        return np.inf
+    return 10 * np.log10(sig / other)
+
+
+def enob(x, signal_bin):
+    return (sinad_db(x, signal_bin) - 1.76) / 6.02
+
+
+def thd_db(x, signal_bin, harmonics=(2, 3, 4, 5)):
+    """Total harmonic distortion of a coherent record, harmonics folded into
+    the first Nyquist zone, in dB below the signal (negative)."""
+    x = np.asarray(x, dtype=float)
+    n = len(x)
+    p = np.abs(np.fft.rfft(x)) ** 2
+    hp = 0.0
+    for h in harmonics:
+        b = (h * signal_bin) % n
+        b = min(b, n - b)
+        if b in (0, signal_bin):
+            continue
+        hp += p[b]
+    return 10 * np.log10(hp / p[signal_bin]) if hp > 0 else -np.inf
+
+
+# ---------------------------------------------------------------- worst cases
+
+def worst_abs(values):
+    """Largest magnitude of a set of deviations, and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick a worst from")
+    i = int(np.argmax(np.abs(values)))
+    return float(np.abs(values[i])), i
+
+
+def worst_max(values):
+    """Largest value of a set, and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick a worst from")
+    i = int(np.argmax(values))
+    return float(values[i]), i

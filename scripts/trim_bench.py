@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Trim bench (signoff command bench): full-scale error before and after trim.
+
+Run by signoff once for each corner and mismatch sample, in $SIGNOFF_DIR,
+with $SIGNOFF_HEADER (models, seed, temperature, supplies of the corner) and
+$SIGNOFF_NETLIST (the cells). The whole macro (cells/salfa_adc.spice) is
+simulated with its clock stopped high (the T/H tracks), and the input ramped
+slowly through the thresholds of comparators 1 and 31: a threshold is the
+input at which that comparator's preamplifier output crosses zero. Full
+scale is FS = (th31 - th1) * 32/30 (the thresholds are 30 LSB apart), and
+the full-scale error is (FS - 400 mV) / 12.5 mV.
+
+The trim follows the datasheet's tester procedure (review case 1 of the
+second reading: a code searched at each corner's own temperature would hide
+the drift of full scale with temperature). At the tester's conditions
+(27 C, 2.5 V and 1.2 V, the part's own process and mismatch): FS at the
+reset code 8, then the code predicted from it, IL = IL0*(0.875 + n/60), and
+its two neighbours; the code nearest 400 mV is kept. At the corner's own
+temperature and supplies: FS at code 8 (fs_error_untrimmed_lsb, signed) and
+at the kept code (fs_error_lsb, magnitude).
+
+Prints trim_code, fs_error_untrimmed_lsb, fs_error_lsb; exits 1 when a
+simulation fails or a threshold is not found.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FS_V = 0.4
+LSB_V = 0.0125
+RESET_CODE = 8
+TESTER = {"temp": 27.0, "vdd": 2.5, "vdd_logic": 1.2}
+# windows of the differential input around the two end thresholds (V):
+# full scale moves +-12.5 % with the code and a few % with process
+SWEEP_LO = (-0.235, -0.145)
+SWEEP_HI = (0.145, 0.235)
+SETTLE_NS = 10
+RAMP_NS = 90
+
+
+class TrimError(Exception):
+    pass
+
+
+def with_conditions(header, temp, vdd, vdd_logic):
+    """The corner's header with its temperature and supplies replaced."""
+    out = []
+    for line in header.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".temp"):
+            line = f".temp {temp:g}"
+        elif re.match(r"\.param\s+vdd\s*=", low):
+            line = f".param vdd={vdd:g}"
+        elif re.match(r"\.param\s+vdd_logic\s*=", low):
+            line = f".param vdd_logic={vdd_logic:g}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def code_lines(n, high):
+    """Control lines that set the TRIM pin sources to code n (high: the logic supply)."""
+    return [f"alter vt{b} = {high if (n >> b) & 1 else 0.0}" for b in range(4)]
+
+
+def deck(header, netlist, codes, vdd_logic):
+    """A deck that prints fs_<code> for each code, from slow input ramps.
+
+    The clock is stopped high (the T/H tracks). The differential input rests
+    at the low end of the first window, ramps through it in RAMP_NS, steps to
+    the second window and ramps through that: 1 mV/ns, slow enough that the
+    T/H, ladder and preamp lag (about 0.1 mV) is the same at both thresholds
+    and drops out of their difference. (ngspice's .dc of the whole macro
+    fails to start; its transient starts from the pseudo-transient operating
+    point.) TRIM is set by altering the pin sources, so one ngspice run keeps
+    one mismatch draw over all its codes.
+    """
+    t1 = SETTLE_NS
+    t2 = t1 + RAMP_NS
+    t3 = t2 + 1
+    t4 = t3 + SETTLE_NS
+    t5 = t4 + RAMP_NS
+    lo1, hi1 = (v / 2 for v in SWEEP_LO)
+    lo2, hi2 = (v / 2 for v in SWEEP_HI)
+    pwl = (f"0 {lo1} {t1}n {lo1} {t2}n {hi1} {t3}n {lo2} {t4}n {lo2} {t5}n {hi2}")
+    measures = []
+    for n in codes:
+        measures += code_lines(n, vdd_logic) + [
+            f"tran 0.5n {t5}n",
+            "let vd = v(NP1) - v(NN1)",
+            "let d1 = v(xadc.xc1.pp) - v(xadc.xc1.pn)",
+            "let d31 = v(xadc.xc31.pp) - v(xadc.xc31.pn)",
+            f"meas tran th1 find vd when d1=0 cross=1 from={t1}n to={t2}n",
+            f"meas tran th31 find vd when d31=0 cross=1 from={t4}n to={t5}n",
+            f"let fs_{n} = (th31 - th1)*32/30",
+            f"print fs_{n}",
+        ]
+    body = "\n".join(measures)
+    return f"""SALFA trim: full scale from the end thresholds
+{header}
+.include {netlist}
+.include {ROOT}/cells/salfa_adc.spice
+Vcc VCC 0 {{vdd}}
+Vdl VDDL 0 {{vdd_logic}}
+Vref VREFS 0 1.2
+Rref VREFS VREF 1k
+* TRIM pins from 1.2 V CMOS drivers (set by alter in .control)
+Vt3 T3S 0 0
+Vt2 T2S 0 0
+Vt1 T1S 0 0
+Vt0 T0S 0 0
+Rt3 T3S TRIM3 200
+Rt2 T2S TRIM2 200
+Rt1 T1S TRIM1 200
+Rt0 T0S TRIM0 200
+* input: CM VCC-0.45 V, differential 2*Vdp (slow ramps), 50 ohm a side
+Vcm VCM 0 {{vdd-0.45}}
+Vdp NP1 VCM pwl({pwl})
+Edn NN1 VCM NP1 VCM -1
+Rip NP1 VINP 50
+Rin NN1 VINN 50
+* clock stopped high: the T/H tracks
+Vckp CLKP 0 {{vdd-0.2}}
+Vckn CLKN 0 {{vdd-0.4}}
+XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
++ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 salfa_adc
+* bias lines: a hint for the operating point (docs/failures.md)
+.nodeset v(xadc.vbn)=0.45 v(xadc.vbnh)=0.9 v(xadc.vcas)={{vdd-0.35}} v(xadc.ilref)={{vdd-1.0}}
+.options method=gear reltol=1e-4
+.save v(NP1) v(NN1) v(xadc.xc1.pp) v(xadc.xc1.pn) v(xadc.xc31.pp) v(xadc.xc31.pn)
+.control
+{body}
+.endc
+.end
+"""
+
+
+def run(name, text):
+    """Run one deck with ngspice in batch mode; return {code: FS in V}."""
+    path = Path(name + ".sp")
+    path.write_text(text)
+    res = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+    Path(name + ".log").write_text(res.stdout + res.stderr)
+    if res.returncode != 0 or "error" in res.stderr.lower() and "fatal" in res.stderr.lower():
+        raise TrimError(f"ngspice failed on {path} (see {name}.log)")
+    found = {}
+    for line in (res.stdout + "\n" + res.stderr).splitlines():
+        if "failed" in line and "meas" in line:
+            raise TrimError(f"{path}: a threshold was not found: {line.strip()}")
+        m = re.match(r"\s*fs_(\d+)\s*=\s*([-+0-9.eE]+)", line)
+        if m:
+            found[int(m.group(1))] = float(m.group(2))
+    return found
+
+
+def predicted_code(fs_at_reset):
+    """Code whose IL scales FS at the reset code to 400 mV (FS is proportional to IL)."""
+    il_rel = (0.875 + RESET_CODE / 60) * FS_V / fs_at_reset
+    return min(15, max(0, round((il_rel - 0.875) * 60)))
+
+
+def search(header, netlist):
+    tester = with_conditions(header, **TESTER)
+    fs = run("tester_reset", deck(tester, netlist, [RESET_CODE], TESTER["vdd_logic"]))
+    if RESET_CODE not in fs:
+        raise TrimError("no full scale at the reset code")
+    guess = predicted_code(fs[RESET_CODE])
+    codes = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 15 and c not in fs]
+    if codes:
+        fs.update(run("tester_search", deck(tester, netlist, codes, TESTER["vdd_logic"])))
+    missing = [c for c in codes if c not in fs]
+    if missing:
+        raise TrimError(f"no full scale at codes {missing}")
+    return min(fs, key=lambda c: abs(fs[c] - FS_V)), fs
+
+
+def main():
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(var):
+            print(f"trim_bench: {var} is not set (run it from signoff)", file=sys.stderr)
+            return 1
+    os.chdir(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    try:
+        code, tester_fs = search(header, netlist)
+        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
+        corner = with_conditions(header, float(os.environ["SIGNOFF_TEMP"]),
+                                 float(os.environ["SIGNOFF_VDD"]), vdd_logic)
+        at_corner = run("corner", deck(corner, netlist, sorted({RESET_CODE, code}), vdd_logic))
+        if RESET_CODE not in at_corner or code not in at_corner:
+            raise TrimError("no full scale at the corner")
+    except TrimError as exc:
+        print(f"trim_bench: {exc}", file=sys.stderr)
+        return 1
+    for c in sorted(tester_fs):
+        print(f"tester, code {c}: full scale {tester_fs[c] * 1e3:.2f} mV")
+    print(f"corner, code {RESET_CODE}: full scale {at_corner[RESET_CODE] * 1e3:.2f} mV")
+    print(f"corner, code {code}: full scale {at_corner[code] * 1e3:.2f} mV")
+    print(f"trim_code = {code}")
+    print(f"fs_error_untrimmed_lsb = {(at_corner[RESET_CODE] - FS_V) / LSB_V:.4f}")
+    print(f"fs_error_lsb = {abs(at_corner[code] - FS_V) / LSB_V:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

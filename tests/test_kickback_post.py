@@ -1,0 +1,77 @@
+"""Known-answer tests of the tap-error measurement (scripts/kickback_post.py)."""
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import kickback_post as kp  # noqa: E402
+
+P = {"fclk": 2e9, "tfall0": 0.25e-9, "tedge": 30e-12, "nwarm": 3, "ncount": 4, "tafter": 100e-12}
+NV = kp.N_PAIRS + kp.N_TAPS
+
+
+def write_run(folder, bumps):
+    """bumps: {(vector index, latch edge n): (amplitude V, delay after the edge s)}.
+    Each bump is a decaying step: amp * exp(-(t - edge - delay)/20 ps) after edge+delay."""
+    folder = Path(folder)
+    t = np.arange(0, 4.6e-9, 2e-12)
+    dc = np.linspace(-0.2, 0.2, NV)
+    waves = np.tile(dc[:, None], (1, len(t)))
+    per = 1 / P["fclk"]
+    for (v, n), (amp, delay) in bumps.items():
+        te = P["tfall0"] + (n + 0.5) * per + P["tedge"] / 2 + delay
+        on = t >= te
+        waves[v, on] += amp * np.exp(-(t[on] - te) / 20e-12)
+    cols = []
+    for w in waves:
+        cols += [t, w]
+    np.savetxt(folder / "kick_tran.txt", np.column_stack(cols))
+    (folder / "kick_dc.txt").write_text(" ".join(f"0 {d:.9e}" for d in dc) + "\n")
+    vals = [P[k] for k in kp.PARAMS]
+    (folder / "kick_params.txt").write_text("".join(f" 0 {v:.9e}" for v in vals) + "\n")
+
+
+def test_known_bump_read_at_100_ps(tmp_path):
+    # a 10 mV step decaying with 20 ps, starting at the edge: exp(-5) * 10 mV at 100 ps
+    write_run(tmp_path, {(4, 4): (0.010, 0.0)})
+    r = kp.measure(tmp_path)
+    assert r["tap_error_mv"] == pytest.approx(10 * np.exp(-5), rel=0.02)
+    assert r["worst_comparator"] == 5
+
+
+def test_worst_is_picked_in_both_orders(tmp_path):
+    write_run(tmp_path, {(2, 3): (0.004, 90e-12), (20, 5): (-0.006, 90e-12)})
+    a = kp.measure(tmp_path)
+    write_run(tmp_path, {(2, 3): (-0.006, 90e-12), (20, 5): (0.004, 90e-12)})
+    b = kp.measure(tmp_path)
+    assert a["tap_error_mv"] == pytest.approx(b["tap_error_mv"], rel=1e-6)
+    assert a["worst_comparator"] == 21 and b["worst_comparator"] == 3
+    assert a["tap_error_mv"] == pytest.approx(6 * np.exp(-0.5), rel=0.02)
+
+
+def test_uncounted_edges_are_not_read(tmp_path):
+    # a bump at warm-up edge 1 has decayed before the first counted read
+    write_run(tmp_path, {(0, 1): (0.05, 90e-12)})
+    assert kp.measure(tmp_path)["tap_error_mv"] < 0.01
+
+
+def test_single_tap_figure_is_separate(tmp_path):
+    write_run(tmp_path, {(kp.N_PAIRS + 3, 4): (0.02, 95e-12)})
+    r = kp.measure(tmp_path)
+    assert r["tap_error_mv"] < 0.01
+    assert r["tap_error_se_mv"] == pytest.approx(20 * np.exp(-0.25), rel=0.02)
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    res = subprocess.run([sys.executable, str(ROOT / "scripts" / "kickback_post.py"), str(tmp_path)],
+                         capture_output=True, text=True)
+    assert res.returncode != 0 and "missing" in res.stderr
+    write_run(tmp_path, {})
+    (tmp_path / "kick_dc.txt").write_text("0 1 2\n")
+    res = subprocess.run([sys.executable, str(ROOT / "scripts" / "kickback_post.py"), str(tmp_path)],
+                         capture_output=True, text=True)
+    assert res.returncode != 0 and "kickback_post:" in res.stderr

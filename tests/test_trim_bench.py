@@ -1,0 +1,100 @@
+"""Known-answer tests of the trim search's own logic (scripts/trim_bench.py)."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import trim_bench as tb  # noqa: E402
+
+HEADER = """* typ
+.lib /kit/cornerHBT.lib hbt_typ
+.option seed=3
+.temp 85
+.param vdd=2.625
+.param vdd_logic=1.26
+"""
+
+
+def il(n):
+    return 1 + (2 * n - 15) / 120
+
+
+def test_conditions_replace_only_temperature_and_supplies():
+    out = tb.with_conditions(HEADER, 27, 2.5, 1.2)
+    assert ".temp 27" in out and ".param vdd=2.5" in out and ".param vdd_logic=1.2" in out
+    assert ".option seed=3" in out and "hbt_typ" in out
+    assert "85" not in out and "2.625" not in out
+
+
+@pytest.mark.parametrize("gain", [0.9, 0.97, 1.0, 1.04, 1.1])
+def test_predicted_code_centres_full_scale(gain):
+    # a part whose FS at code n is 400 mV * gain * IL(n)/IL(8)... the best code
+    fs8 = 0.4 * gain
+    best = min(range(16), key=lambda n: abs(fs8 * il(n) / il(8) - 0.4))
+    assert tb.predicted_code(fs8) == best
+
+
+def test_predicted_code_saturates():
+    assert tb.predicted_code(0.30) == 15
+    assert tb.predicted_code(0.55) == 0
+
+
+def fake_run(table):
+    def run(name, text):
+        codes = [int(line.split("_")[1]) for line in text.splitlines() if line.startswith("print fs_")]
+        return {c: table[c] for c in codes}
+    return run
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_search_keeps_the_code_nearest_400_mv_in_both_orders(monkeypatch, order):
+    # the predicted code is 9; its neighbours are nearer or farther in turn
+    table = {c: 0.4 * 0.99 * il(c) / il(8) for c in range(16)}
+    near, far = (8, 10) if order == 0 else (10, 8)
+    table[near] = 0.4005
+    table[far] = 0.4020
+    table[9] = 0.4030
+    monkeypatch.setattr(tb, "run", fake_run(table))
+    monkeypatch.setattr(tb, "predicted_code", lambda fs: 9)
+    code, fs = tb.search(HEADER, "cells.spice")
+    assert code == near
+    assert set(fs) == {8, 9, 10}
+
+
+def test_code_lines_set_each_bit():
+    assert tb.code_lines(9, 1.2) == ["alter vt0 = 1.2", "alter vt1 = 0.0", "alter vt2 = 0.0", "alter vt3 = 1.2"]
+    assert tb.code_lines(6, 1.14) == ["alter vt0 = 0.0", "alter vt1 = 1.14", "alter vt2 = 1.14", "alter vt3 = 0.0"]
+
+
+def test_failed_measure_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+
+    class Res:
+        returncode = 0
+        stdout = "Error: measure  th1  when : out of interval\n meas dc th1 when d1=0 failed!\n"
+        stderr = ""
+    monkeypatch.setattr(tb.subprocess, "run", lambda *a, **k: Res())
+    with pytest.raises(tb.TrimError):
+        tb.run("x", "deck")
+
+
+def test_values_are_read(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+
+    class Res:
+        returncode = 0
+        stdout = "fs_8 = 4.012e-01\nfs_9 = 4.05e-01\n"
+        stderr = ""
+    monkeypatch.setattr(tb.subprocess, "run", lambda *a, **k: Res())
+    assert tb.run("x", "deck") == {8: pytest.approx(0.4012), 9: pytest.approx(0.405)}
+
+
+def test_outside_signoff_it_fails_with_a_message():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    res = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_bench.py")],
+                         capture_output=True, text=True, env=env)
+    assert res.returncode != 0 and "SIGNOFF_HEADER" in res.stderr

@@ -1,0 +1,98 @@
+# Design failures
+
+Each failure met while building SALFA: what failed, its cause, its fix. All
+runs are schematic simulations with `signoff sim` unless a line says it was
+found by hand analysis of the levels before simulation.
+
+## Track-and-hold and ladder
+
+- **Held output settled with a tau near 100 ps** (dev run of tha, ladder and
+  clkbuf, typ). Cause: the coarse array of 8 x 4R (50 ohm) at IL, with about
+  50 fF of follower bases and wire on each tap, is itself a plain ladder
+  (Elmore delay 36 x 50 ohm x 50 fF = 90 ps), and RL = 150 ohm drove its
+  0.5 pF. Fix: coarse segments of 2R at 2·IL (the same 25 mV a segment) and
+  RL = 75 ohm at 4 mA a side; the held output now flattens within the hold
+  phase.
+- **A pMOS source of the coarse current at LA had no headroom** (hand
+  analysis): LA sits 0.3 V below VCC and rises to VCC-0.1 V at 2x overrange.
+  Fix: RL carries the coarse current too (LA at VCC-0.375 V), and the coarse
+  current is 2·IL rather than 4·IL, so that the comparators' common mode
+  stays at 1.1 V or more at 2.375 V and 0 C.
+- **Hold switch Vce 1.8 V** (hand analysis): QSH's collector, the input pair
+  load, reaches VCC-0.1 V at 2x overrange while its emitter sits near
+  VCC-1.9 V. Fix: common-base cascode QC with its base at VCC-0.6 V.
+- **Bottom ladder followers' Vce about 1.58 V** (hand analysis, the second
+  review's case 3): the lowest fine tap falls to about VCC-1.6 V at 2x
+  overrange. Fix: follower collectors on VCF = VCC-0.22 V through a 16.7 ohm
+  rppd shared by the 18 followers.
+
+## Operating point
+
+- **The whole macro's operating point failed** (tha bench, typ: "Transient op
+  failed, timestep too small", every node NaN). Cause: Newton, gmin and
+  source stepping drive an npn13G2's self-heating node to NaN ("temperature
+  limiting function received NaN"), with the bias loops, clock buffer, T/H
+  and ladder together; any three of them converged. Nodesets and gmin or
+  rshunt options did not help. Fix: ngspice's pseudo-transient operating
+  point alone, `optran 0 0 0 2n 2u 0`, set once for every simulation in
+  signoff/salfa.toml ([spice] init).
+
+## Comparator
+
+- **Operating point failure at slow_cold, sample 28** (comparator bench):
+  self-heating NaN in the bench's clock follower at 0 C, and the deck printed
+  offset_mv = 0 from the failed measure. Fix: .nodeset on the bias, clock and
+  preamp nodes; offset_mv is printed only when the measure succeeds.
+- **Preamp tau 26 ps**: with two master data-pair instances a side, their
+  Miller and base-emitter capacitance put about 46 fF on each preamp output.
+  Fix: one instance a side (22 fF, 13 ps at typ).
+- **L1 swing 0.34 V instead of 0.30 V**: the tails carried about 14 % more
+  than the unit current (drains at 0.6-0.8 V against the reference diode's
+  0.5 V). Fix: loads sized to the measured current.
+- **Transient deck error**: `meas ... find v(qp,qn)` fails in .control ("no
+  such vector"). Fix: measure a `let` difference vector.
+
+## Encoder and cml2cmos
+
+- **Re-level buffer Vce about 1.74 V at 0 C** (hand analysis): the off device
+  of a pair whose bases are on ROM lines sees 2·Vbe. Fix: npn cascodes with
+  bases on the gate reference VR.
+- **lv nMOS sinks above 1.2 V** (hand analysis): sinks near VCC-Vbe would see
+  Vds of 1.6-1.9 V. Fix: an rppd headroom resistor in series with each gate,
+  line and reference sink (Vds 0.5-1.2 V).
+- **cml2cmos too slow for the first check**: 41 wrong Q words at slow_cold
+  with Q read 400 ps after the edge (latency 380-440 ps). Fix: mirrors
+  resized, a speed-up cmim on each divider; Q read at 650 ps (latency now
+  290-460 ps).
+- **Bench checks**: `compose ... values -1 -1` is read as subtractions, and a
+  loop index named `i` read wrong values in ngspice control code. Fix: store
+  0/1; rename the index.
+
+## Bias and ladder current source
+
+- **IL loop as an nMOS source follower on Rb could not sink ILREF** (1.12 V at
+  slow_cold, below the 1.2 V across Rb). Fix: pMOS output stage into Rb and a
+  cascoded copy that sinks ILREF.
+- **An `.if` loop-break hook and an `Rparasitic` break element** did not pass
+  signoff's netlist handling. Fix: a small rppd stub with m = mfb.
+- **A0/B0 sources 4.5 % off the sinks**: one cascode in the A0/B0 reference had
+  the wrong width (30 um instead of 180 um). Fixed.
+- **Long pMOS cascodes at A0 had no headroom** (match 3 %). Fix: wide
+  l=0.5u cascodes and l=1u main devices.
+- **Trim steps compressed by 8 %**: the lv nMOS summing mirror ran at a fixed
+  Vds while the diode's Vds moved with the code. Fix: the diode cascoded to
+  the same Vds.
+- **lv nMOS output mirrors in triode at Vds 0.22 V** (output resistance
+  330 kohm, match 0.24 % at fast_hot, 3 % gain error). Fix: cascoded hv nMOS
+  mirrors for the sum and every output.
+- **Uncascoded ILREF sink ran 1.5 % high at fast_hot**. Fix: cascoded diode and
+  sink.
+- **Plain VBN diode**: a unit tail at Vds 0.3 V carried 93 uA (-7 %). Fix:
+  cascoded diode at Vds 0.27 V.
+- **VCAS loop phase margin 34 deg with 50 pF on VCAS**. Fix: 5 pF compensation
+  and a 200 uA bleed: at least 53 deg from 10 to 100 pF.
+- **VCAS start-up slewed for 700 ns at slow_cold** (hv nMOS level-shift
+  followers with body effect left the op-amp tail 9 uA). Fix: npn followers
+  (455 ns).
+- **Ladder current settled in 614 ns at fast_hot**: the cascode gate line
+  (about 10 pF) was charged at 31 uA. Fix: a 62.5 uA bias (about 230 ns).
