@@ -10,44 +10,59 @@ SALFA adc: whole converter, 64-sample coherent sine at 31/64 fs, -1 dBFS
 * the CLK-pin-to-sampling-instant delay measured by the tha bench at
 * typical (run: signoff sim signoff/salfa.toml tha --corner typ). It is the
 * same at every corner and is never tuned for a figure.
-* Clock: CML 400 mVppd, CM VCC-0.3 V, 30 ps edges, 50 ohm a side; CLK starts
-* high (track) and its falling edges sample. Latency: sample n is on DP/DN
+* Start: the macro powers up from 0 V (VCC, VDDL, the input and clock common
+* modes ramp in 10 ns; transient from zero, uic) with the clock stopped high,
+* and its bias loops settle for tpu = 500 ns (startup bench: about 0.25 us).
+* Clock: CML 400 mVppd, CM VCC-0.3 V, 30 ps edges, 50 ohm a side; CLK
+* starts at tpu, high (track), and its falling edges sample. Latency: sample n is on DP/DN
 * from the rising edge 1.5 periods after its falling edge; the post script
 * strobes DP/DN 2 periods plus TSTROBE after that falling edge.
 .param fclk = 2e9
-.param tap = 21p
+.param tap = 34.37p
 .param tstrobe = 100p
 .param nwarm = 6
 .param nsamp = 64
 .param tper = {1/fclk}
 .param tedge = 30p
-.param tfall0 = {0.5/fclk}
+.param tpu = 500n
+.param tfall0 = {tpu + 0.5/fclk}
 .param tfirst = {tfall0 + nwarm/fclk + tedge/2}
 .param fin = {31/64*fclk}
 .param amp = 0.17825
-.param phdeg = {-360*fin*(tfirst + tap)}
+.param tsin = {tpu - 2n}
+.param phdeg = {-360*fin*(tfirst + tap - tsin)}
 .param tstop = {tfirst + (nsamp + 3)/fclk}
 .include $ROOT/cells/salfa_adc.spice
 
-Vcc VCC 0 {vdd}
-Vdl VDDL 0 {vdd_logic}
+Vcc VCC 0 pwl(0 0 10n {vdd})
+Vdl VDDL 0 pwl(0 0 10n {vdd_logic})
 * VREF: the host's 1.2 V bandgap through 1 kohm
 Vref VREFS 0 1.2
 Rref VREFS VREF 1k
 * TRIM = 8 (reset code) from 1.2 V CMOS drivers (about 200 ohm)
-Vt3 T3S 0 {vdd_logic}
+Vt3 T3S 0 pwl(0 0 10n {vdd_logic})
 Rt3 T3S TRIM3 200
 Rt2 TRIM2 0 200
 Rt1 TRIM1 0 200
 Rt0 TRIM0 0 200
-* input: sine at the source, 50 ohm a side
-Vip VIPS 0 dc {vdd-0.45} sin({vdd-0.45} {amp/2} {fin} 0 0 {phdeg})
-Vin VINS 0 dc {vdd-0.45} sin({vdd-0.45} {-amp/2} {fin} 0 0 {phdeg})
+* input: CM VCC-0.45 V (ramping with VCC), sine at the source from tsin, 2 ns
+* before the clock starts (a sine during the power-up forces small steps while
+* the latches' off devices carry no current, and the npn13G2 self-heating
+* model stalled there: docs/failures.md); 50 ohm a side
+Vicm ICM 0 pwl(0 0 10n {vdd-0.45})
+Vip VIPS ICM dc 0 sin(0 {amp/2} {fin} {tsin} 0 {phdeg})
+Vin VINS ICM dc 0 sin(0 {-amp/2} {fin} {tsin} 0 {phdeg})
 Rip VIPS VINP 50
 Rin VINS VINN 50
-* clock: starts high, first falling edge at tfall0
-Vckp CKPS 0 dc {vdd-0.2} pulse({vdd-0.2} {vdd-0.4} {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
-Vckn CKNS 0 dc {vdd-0.4} pulse({vdd-0.4} {vdd-0.2} {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
+* clock: CM ramping with VCC, high until its first falling edge at tfall0
+Vckm CKM 0 pwl(0 0 10n {vdd-0.3})
+Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
+Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
+* time-step limit of 10 ps while clocked: a breakpoint source on a dummy node
+* (the power-up before it runs with steps up to 1 ns), 2.5 ps off the clock's
+* 5 ps grid of breakpoints, so that no two breakpoints nearly coincide
+Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 10p 10p 0 20p)
+Rtick TICK 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
@@ -64,9 +79,9 @@ Cdn3 DN3 0 50f
 Cdp4 DP4 0 50f
 Cdn4 DN4 0 50f
 
-* bias lines: a hint for the operating point (docs/failures.md)
-.nodeset v(xadc.vbn)=0.45 v(xadc.vbnh)=0.9 v(xadc.vcas)={vdd-0.35} v(xadc.ilref)={vdd-1.0}
-.options method=gear reltol=1e-3
+* reltol 1e-4: at 1e-3 the run stopped ("timestep too small") in the encoder's
+* stopped-clock latches near the end of the power-up (docs/failures.md)
+.options method=gear reltol=1e-4
 .save v(DP0) v(DN0) v(DP1) v(DN1) v(DP2) v(DN2) v(DP3) v(DN3) v(DP4) v(DN4) i(Vcc) i(Vdl)
 .csparam c_fclk = {fclk}
 .csparam c_tfirst = {tfirst}
@@ -80,7 +95,7 @@ Cdn4 DN4 0 50f
 .control
 * the run's parameters, written before any analysis (no scale vector)
 wrdata adc_params.txt c_fclk c_tfirst c_tap c_tstrobe c_nsamp c_amp
-tran 10p $&c_tstop
+tran 10p $&c_tstop 0 1n uic
 let d0 = v(DP0) - v(DN0)
 let d1 = v(DP1) - v(DN1)
 let d2 = v(DP2) - v(DN2)

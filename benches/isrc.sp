@@ -164,8 +164,8 @@ foreach d -0.1 0.1
   reset
   op
   let io2 = vector(6)
-  let io2[0] = -i(vcba)
-  let io2[1] = -i(vcbb)
+  let io2[0] = -i(vcba)/2
+  let io2[1] = -i(vcbb)/2
   let io2[2] = i(va0)
   let io2[3] = i(vb0)
   let io2[4] = -i(va32)

@@ -7,34 +7,42 @@ SALFA kickback: ladder taps under a running clock, against the stopped clock
 * rising, 50 %). The pair is what a comparator compares; the common mode of
 * the taps moves with the T/H's track and hold and is rejected by it, so the
 * single-ended worst is printed beside it as tap_error_se_mv, for the record.
-* DC value: the operating point of this deck, with the clock stopped (high)
-* and the same input. Comparator outputs carry 15 fF each, the encoder's
+* DC value: the taps 1 ns before the first clock edge, with the same input
+* and the clock stopped (high): the macro powers up from 0 V (supplies and
+* common modes ramp in 10 ns, transient from zero: uic) and its bias settles
+* for tpu = 500 ns before the clock starts. Comparator outputs carry 15 fF each, the encoder's
 * three gate inputs.
 .param fclk = 2e9
 .param tedge = 30p
-.param tfall0 = {0.5/fclk}
+.param tpu = 500n
+.param tfall0 = {tpu + 0.5/fclk}
 .param nwarm = 3
 .param ncount = 4
 .param tafter = 100p
 .param vdc = 0.04375
 .param tstop = {tfall0 + (nwarm + ncount + 1)/fclk}
 
-Vcc VCC 0 {vdd}
-Vdl VDDL 0 {vdd_logic}
+Vcc VCC 0 pwl(0 0 10n {vdd})
+Vdl VDDL 0 pwl(0 0 10n {vdd_logic})
 Vref VREFS 0 1.2
 Rref VREFS VREF 1k
-Vt3 T3S 0 {vdd_logic}
+Vt3 T3S 0 pwl(0 0 10n {vdd_logic})
 Rt3 T3S TRIM3 200
 Rt2 TRIM2 0 200
 Rt1 TRIM1 0 200
 Rt0 TRIM0 0 200
 * DC input of 3.5 LSB, CM VCC-0.45 V, 50 ohm a side
-Vip VIPS 0 {vdd-0.45+vdc/2}
-Vin VINS 0 {vdd-0.45-vdc/2}
+Vip VIPS 0 pwl(0 0 10n {vdd-0.45+vdc/2})
+Vin VINS 0 pwl(0 0 10n {vdd-0.45-vdc/2})
 Rip VIPS VINP 50
 Rin VINS VINN 50
-Vckp CKPS 0 dc {vdd-0.2} pulse({vdd-0.2} {vdd-0.4} {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
-Vckn CKNS 0 dc {vdd-0.4} pulse({vdd-0.4} {vdd-0.2} {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Vckm CKM 0 pwl(0 0 10n {vdd-0.3})
+Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+* time-step limit of 10 ps while clocked (breakpoints on a dummy node, 2.5 ps
+* off the clock's 5 ps grid of breakpoints, so that none nearly coincide)
+Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 10p 10p 0 20p)
+Rtick TICK 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XBIAS VCC 0 VREF VBN VBNH VCAS ILREF bias
@@ -145,10 +153,9 @@ CT30N T30N 0 15f
 CT31P T31P 0 15f
 CT31N T31N 0 15f
 
-* bias lines: a hint for the operating point (without it the ac analysis's
-* operating point landed elsewhere: docs/failures.md)
-.nodeset v(VBN)=0.45 v(VBNH)=0.9 v(VCAS)={vdd-0.35} v(ILREF)={vdd-1.0}
-.options method=gear reltol=1e-3
+* reltol 1e-4: at 1e-3 the run stopped ("timestep too small") in the encoder's
+* stopped-clock latches near the end of the power-up (docs/failures.md)
+.options method=gear reltol=1e-4
 .save v(A0) v(B0) v(A1) v(B1) v(A2) v(B2) v(A3) v(B3) v(A4) v(B4) v(A5) v(B5) v(A6) v(B6) v(A7) v(B7) v(A8) v(B8) v(A9) v(B9) v(A10) v(B10) v(A11) v(B11) v(A12) v(B12) v(A13) v(B13) v(A14) v(B14) v(A15) v(B15) v(A16) v(B16) v(A17) v(B17) v(A18) v(B18) v(A19) v(B19) v(A20) v(B20) v(A21) v(B21) v(A22) v(B22) v(A23) v(B23) v(A24) v(B24) v(A25) v(B25) v(A26) v(B26) v(A27) v(B27) v(A28) v(B28) v(A29) v(B29) v(A30) v(B30) v(A31) v(B31) v(A32) v(B32)
 .csparam c_fclk = {fclk}
 .csparam c_tfall0 = {tfall0}
@@ -160,106 +167,7 @@ CT31N T31N 0 15f
 .control
 * the run's parameters, written before any analysis (no scale vector)
 wrdata kick_params.txt c_fclk c_tfall0 c_tedge c_nwarm c_ncount c_tafter
-op
-let k1 = v(A1) - v(B31)
-let k2 = v(A2) - v(B30)
-let k3 = v(A3) - v(B29)
-let k4 = v(A4) - v(B28)
-let k5 = v(A5) - v(B27)
-let k6 = v(A6) - v(B26)
-let k7 = v(A7) - v(B25)
-let k8 = v(A8) - v(B24)
-let k9 = v(A9) - v(B23)
-let k10 = v(A10) - v(B22)
-let k11 = v(A11) - v(B21)
-let k12 = v(A12) - v(B20)
-let k13 = v(A13) - v(B19)
-let k14 = v(A14) - v(B18)
-let k15 = v(A15) - v(B17)
-let k16 = v(A16) - v(B16)
-let k17 = v(A17) - v(B15)
-let k18 = v(A18) - v(B14)
-let k19 = v(A19) - v(B13)
-let k20 = v(A20) - v(B12)
-let k21 = v(A21) - v(B11)
-let k22 = v(A22) - v(B10)
-let k23 = v(A23) - v(B9)
-let k24 = v(A24) - v(B8)
-let k25 = v(A25) - v(B7)
-let k26 = v(A26) - v(B6)
-let k27 = v(A27) - v(B5)
-let k28 = v(A28) - v(B4)
-let k29 = v(A29) - v(B3)
-let k30 = v(A30) - v(B2)
-let k31 = v(A31) - v(B1)
-let sa0 = v(A0)
-let sb0 = v(B0)
-let sa1 = v(A1)
-let sb1 = v(B1)
-let sa2 = v(A2)
-let sb2 = v(B2)
-let sa3 = v(A3)
-let sb3 = v(B3)
-let sa4 = v(A4)
-let sb4 = v(B4)
-let sa5 = v(A5)
-let sb5 = v(B5)
-let sa6 = v(A6)
-let sb6 = v(B6)
-let sa7 = v(A7)
-let sb7 = v(B7)
-let sa8 = v(A8)
-let sb8 = v(B8)
-let sa9 = v(A9)
-let sb9 = v(B9)
-let sa10 = v(A10)
-let sb10 = v(B10)
-let sa11 = v(A11)
-let sb11 = v(B11)
-let sa12 = v(A12)
-let sb12 = v(B12)
-let sa13 = v(A13)
-let sb13 = v(B13)
-let sa14 = v(A14)
-let sb14 = v(B14)
-let sa15 = v(A15)
-let sb15 = v(B15)
-let sa16 = v(A16)
-let sb16 = v(B16)
-let sa17 = v(A17)
-let sb17 = v(B17)
-let sa18 = v(A18)
-let sb18 = v(B18)
-let sa19 = v(A19)
-let sb19 = v(B19)
-let sa20 = v(A20)
-let sb20 = v(B20)
-let sa21 = v(A21)
-let sb21 = v(B21)
-let sa22 = v(A22)
-let sb22 = v(B22)
-let sa23 = v(A23)
-let sb23 = v(B23)
-let sa24 = v(A24)
-let sb24 = v(B24)
-let sa25 = v(A25)
-let sb25 = v(B25)
-let sa26 = v(A26)
-let sb26 = v(B26)
-let sa27 = v(A27)
-let sb27 = v(B27)
-let sa28 = v(A28)
-let sb28 = v(B28)
-let sa29 = v(A29)
-let sb29 = v(B29)
-let sa30 = v(A30)
-let sb30 = v(B30)
-let sa31 = v(A31)
-let sb31 = v(B31)
-let sa32 = v(A32)
-let sb32 = v(B32)
-wrdata kick_dc.txt k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 k28 k29 k30 k31 sa0 sb0 sa1 sb1 sa2 sb2 sa3 sb3 sa4 sb4 sa5 sb5 sa6 sb6 sa7 sb7 sa8 sb8 sa9 sb9 sa10 sb10 sa11 sb11 sa12 sb12 sa13 sb13 sa14 sb14 sa15 sb15 sa16 sb16 sa17 sb17 sa18 sb18 sa19 sb19 sa20 sb20 sa21 sb21 sa22 sb22 sa23 sb23 sa24 sb24 sa25 sb25 sa26 sb26 sa27 sb27 sa28 sb28 sa29 sb29 sa30 sb30 sa31 sb31 sa32 sb32
-tran 10p $&c_tstop
+tran 10p $&c_tstop 0 1n uic
 let k1 = v(A1) - v(B31)
 let k2 = v(A2) - v(B30)
 let k3 = v(A3) - v(B29)

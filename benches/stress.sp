@@ -1,10 +1,12 @@
 SALFA stress: supply ramp, then a slow sweep through 2x full scale, clocked
 * Whole converter on transistors. VCC ramps from 0 to {vdd} in 10 ns (VDDL
-* with it), the bias settles by 20 ns; the input then sits at -2x full scale
-* (-400 mV differential, the absolute maximum) for 4 ns, sweeps slowly to
-* +400 mV over 28 ns, and sits there for 4 ns, all with the clock running
-* at 2 GS/s (design review DR-9: the Vce peak is in the slow passage, not at
-* a static overrange). Figures:
+* with it) with the input already at -2x full scale (-400 mV differential,
+* the absolute maximum) and the clock stopped high; the bias loops settle in
+* about 0.25 us (startup bench), so the clock starts at tlo - 2.75 ns, with
+* tlo = 300 ns. The input sits at -2x full scale until tlo + 4 ns, sweeps
+* slowly to +400 mV over 28 ns, and sits there for 4 ns, with the clock
+* running at 2 GS/s (design review DR-9: the Vce peak is in the slow
+* passage, not at a static overrange). Figures:
 *   vce_max_v        largest Vce of any npn13G2 over the whole run
 *                    (benches/vce_probe.inc, from scripts/gen_vce_probe.py)
 *   overrange_errors output words at the two 2x-overrange plateaus other
@@ -15,7 +17,7 @@ SALFA stress: supply ramp, then a slow sweep through 2x full scale, clocked
 .param fclk = 2e9
 .param tedge = 30p
 .param tramp = 10n
-.param tlo = 20n
+.param tlo = 300n
 .param tsweep = 28n
 .param thi = 4n
 .param vmax = 0.4
@@ -40,10 +42,15 @@ Vip VIPS 0 pwl(0 0 {tramp} {vdd-0.45-vmax/2} {tlo+4n} {vdd-0.45-vmax/2} {tlo+4n+
 Vin VINS 0 pwl(0 0 {tramp} {vdd-0.45+vmax/2} {tlo+4n} {vdd-0.45+vmax/2} {tlo+4n+tsweep} {vdd-0.45-vmax/2} {tstop} {vdd-0.45-vmax/2})
 Rip VIPS VINP 50
 Rin VINS VINN 50
-* clock: CML around VCC-0.3 V, running from the start, following the ramp
-Vckp CKPS CKM pulse(0.1 -0.1 0.25n {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
-Vckn CKNS CKM pulse(-0.1 0.1 0.25n {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+* clock: CML around VCC-0.3 V following the ramp, stopped high until tlo - 2.75 ns (rising edges then fall on tlo + k/fclk)
+Vckp CKPS CKM pulse(0.1 -0.1 {tlo-2.75n} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Vckn CKNS CKM pulse(-0.1 0.1 {tlo-2.75n} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Vckm CKM 0 pwl(0 0 {tramp} {vdd-0.3})
+* time-step limit of 10 ps while clocked (breakpoints on a dummy node, 2.5 ps
+* off the clock's 5 ps grid of breakpoints, so that none nearly coincide);
+* the power-up before it runs with steps up to 1 ns
+Vtick TICK 0 pulse(0 1m {tlo-5n+2.5p} 10p 10p 0 20p)
+Rtick TICK 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
@@ -59,7 +66,9 @@ Cdn3 DN3 0 50f
 Cdp4 DP4 0 50f
 Cdn4 DN4 0 50f
 
-.options method=gear reltol=1e-3
+* reltol 1e-4: at 1e-3 the run stopped ("timestep too small") in the encoder's
+* stopped-clock latches near the end of the power-up (docs/failures.md)
+.options method=gear reltol=1e-4
 .save v(DP0) v(DN0) v(DP1) v(DN1) v(DP2) v(DN2) v(DP3) v(DN3) v(DP4) v(DN4)
 .csparam c_fclk = {fclk}
 .csparam c_tlo = {tlo}
@@ -69,7 +78,7 @@ Cdn4 DN4 0 50f
 .control
 * the run's parameters, written before any analysis (no scale vector)
 wrdata stress_params.txt c_fclk c_tlo c_tsweep c_thi
-tran 10p $&c_tstop uic
+tran 10p $&c_tstop 0 1n uic
 let d0 = v(DP0) - v(DN0)
 let d1 = v(DP1) - v(DN1)
 let d2 = v(DP2) - v(DN2)

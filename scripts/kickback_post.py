@@ -3,9 +3,10 @@
 
 Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
   kick_params.txt  fclk, tfall0, tedge, nwarm, ncount, tafter
-  kick_dc.txt      operating point (clock stopped): the 31 comparator tap
-                   pairs A_k - B_(32-k), then the 66 single taps A0, B0, ..., A32, B32
-  kick_tran.txt    the same vectors against time, clock running
+  kick_tran.txt    the 31 comparator tap pairs A_k - B_(32-k), then the 66
+                   single taps A0, B0, ..., A32, B32, against time; the value
+                   1 ns before the first clock edge (tfall0), with the clock
+                   stopped high, is the DC value of each
 The latch edge n is the CLK pin's rising edge, 50 % at
 tfall0 + (n + 1/2)/fclk + tedge/2; edges nwarm .. nwarm+ncount-1 are counted,
 each read tafter later. Prints tap_error_mv (worst pair) and tap_error_se_mv
@@ -23,6 +24,7 @@ import salfa_meas as m  # noqa: E402
 PARAMS = ("fclk", "tfall0", "tedge", "nwarm", "ncount", "tafter")
 N_PAIRS = 31
 N_TAPS = 66
+DC_BEFORE = 1e-9
 
 
 def read_times(p):
@@ -41,11 +43,13 @@ def worst_deviation(t, waves, dc, times):
 def measure(folder):
     folder = Path(folder)
     p = m.load_params(folder / "kick_params.txt", PARAMS)
-    dc_rows = m.load_wrdata(folder / "kick_dc.txt", N_PAIRS + N_TAPS)
-    dc = dc_rows[0, 1::2]
     t, waves = m.load_waves(folder / "kick_tran.txt", N_PAIRS + N_TAPS)
+    t_dc = p["tfall0"] - DC_BEFORE
+    if t_dc < t[0]:
+        raise m.MeasureError("kick_tran.txt starts after the stopped-clock reading")
+    dc = [float(np.interp(t_dc, t, w)) for w in waves]
     times = read_times(p)
-    if times[-1] > t[-1]:
+    if times[0] <= p["tfall0"] or times[-1] > t[-1]:
         raise m.MeasureError("the record ends before the last counted latch edge")
     pair, (k, _) = worst_deviation(t, waves[:N_PAIRS], dc[:N_PAIRS], times)
     single, _ = worst_deviation(t, waves[N_PAIRS:], dc[N_PAIRS:], times)

@@ -14,10 +14,11 @@ The trim follows the datasheet's tester procedure (review case 1 of the
 second reading: a code searched at each corner's own temperature would hide
 the drift of full scale with temperature). At the tester's conditions
 (27 C, 2.5 V and 1.2 V, the part's own process and mismatch): FS at the
-reset code 8, then the code predicted from it, IL = IL0*(0.875 + n/60), and
-its two neighbours; the code nearest 400 mV is kept. At the corner's own
-temperature and supplies: FS at code 8 (fs_error_untrimmed_lsb, signed) and
-at the kept code (fs_error_lsb, magnitude).
+reset code 8, and from it the code whose ladder current, IL = IL0*(0.875 +
+n/60), brings FS nearest 400 mV (FS is proportional to IL); that code is
+kept. At the corner's own temperature and supplies, in one run: FS at code 8
+(fs_error_untrimmed_lsb, signed) and at the kept code (fs_error_lsb,
+magnitude), which also checks the prediction.
 
 Prints trim_code, fs_error_untrimmed_lsb, fs_error_lsb; exits 1 when a
 simulation fails or a threshold is not found.
@@ -37,8 +38,11 @@ TESTER = {"temp": 27.0, "vdd": 2.5, "vdd_logic": 1.2}
 # full scale moves +-12.5 % with the code and a few % with process
 SWEEP_LO = (-0.235, -0.145)
 SWEEP_HI = (0.145, 0.235)
+POWER_UP_NS = 500      # bias loops and VCAS settle in about 0.25-0.45 us (startup bench)
 SETTLE_NS = 10
 RAMP_NS = 90
+SETTLE_CODE_NS = 50    # a TRIM step settles well inside this (a small change of IL)
+WINDOW_NS = 2 * SETTLE_NS + 2 * RAMP_NS + 1 + 9 + SETTLE_CODE_NS
 
 
 class TrimError(Exception):
@@ -60,41 +64,59 @@ def with_conditions(header, temp, vdd, vdd_logic):
     return "\n".join(out) + "\n"
 
 
-def code_lines(n, high):
-    """Control lines that set the TRIM pin sources to code n (high: the logic supply)."""
-    return [f"alter vt{b} = {high if (n >> b) & 1 else 0.0}" for b in range(4)]
+def pwl(points):
+    """A SPICE pwl() list from (time in ns, value) pairs."""
+    return " ".join(f"{t:g}n {v:.6g}" for t, v in points)
 
 
-def deck(header, netlist, codes, vdd_logic):
+def schedule(codes):
+    """Start time (ns) of each code's measuring window, after the power-up."""
+    return [POWER_UP_NS + k * WINDOW_NS for k in range(len(codes))]
+
+
+def deck(header, netlist, codes, vdd, vdd_logic):
     """A deck that prints fs_<code> for each code, from slow input ramps.
 
-    The clock is stopped high (the T/H tracks). The differential input rests
-    at the low end of the first window, ramps through it in RAMP_NS, steps to
-    the second window and ramps through that: 1 mV/ns, slow enough that the
-    T/H, ladder and preamp lag (about 0.1 mV) is the same at both thresholds
-    and drops out of their difference. (ngspice's .dc of the whole macro
-    fails to start; its transient starts from the pseudo-transient operating
-    point.) TRIM is set by altering the pin sources, so one ngspice run keeps
-    one mismatch draw over all its codes.
+    The macro powers up from 0 V (VCC and VDDL ramp in 10 ns, transient from
+    zero: uic) with the clock stopped high, so the T/H tracks. After
+    POWER_UP_NS, for each code in turn, the differential input rests at the
+    low end of the first window, ramps through it in RAMP_NS, steps to the
+    second window and ramps through that: 1 mV/ns, slow enough that the T/H,
+    ladder and preamp lag (about 0.1 mV) is the same at both thresholds and
+    drops out of their difference. The TRIM pins step to the next code
+    SETTLE_CODE_NS before its window. One run is one mismatch draw.
+    (A pseudo-transient operating point of the whole macro, which starts
+    every node at 0 V with the supplies at full value, failed here: the
+    power-up is both the physical start and the robust one.)
     """
-    t1 = SETTLE_NS
-    t2 = t1 + RAMP_NS
-    t3 = t2 + 1
-    t4 = t3 + SETTLE_NS
-    t5 = t4 + RAMP_NS
+    starts = schedule(codes)
+    t_end = starts[-1] + WINDOW_NS
     lo1, hi1 = (v / 2 for v in SWEEP_LO)
     lo2, hi2 = (v / 2 for v in SWEEP_HI)
-    pwl = (f"0 {lo1} {t1}n {lo1} {t2}n {hi1} {t3}n {lo2} {t4}n {lo2} {t5}n {hi2}")
-    measures = []
-    for n in codes:
-        measures += code_lines(n, vdd_logic) + [
-            f"tran 0.5n {t5}n",
-            "let vd = v(NP1) - v(NN1)",
-            "let d1 = v(xadc.xc1.pp) - v(xadc.xc1.pn)",
-            "let d31 = v(xadc.xc31.pp) - v(xadc.xc31.pn)",
-            f"meas tran th1 find vd when d1=0 cross=1 from={t1}n to={t2}n",
-            f"meas tran th31 find vd when d31=0 cross=1 from={t4}n to={t5}n",
-            f"let fs_{n} = (th31 - th1)*32/30",
+    vin = [(0, lo1)]
+    for s in starts:
+        vin += [(s + SETTLE_NS, lo1), (s + SETTLE_NS + RAMP_NS, hi1),
+                (s + SETTLE_NS + RAMP_NS + 1, lo2), (s + 2 * SETTLE_NS + RAMP_NS + 1, lo2),
+                (s + 2 * SETTLE_NS + 2 * RAMP_NS + 1, hi2), (s + WINDOW_NS - 1, lo1)]
+    bits = []
+    for b in range(4):
+        pts = [(0, 0.0), (10, vdd_logic if (codes[0] >> b) & 1 else 0.0)]
+        for k in range(1, len(codes)):
+            t = starts[k] - SETTLE_CODE_NS
+            pts += [(t - 1, vdd_logic if (codes[k - 1] >> b) & 1 else 0.0),
+                    (t, vdd_logic if (codes[k] >> b) & 1 else 0.0)]
+        bits.append(pts)
+    measures = [f"tran 1n {t_end}n 0 1n uic",
+                "let vd = v(NP1) - v(NN1)",
+                "let d1 = v(xadc.xc1.pp) - v(xadc.xc1.pn)",
+                "let d31 = v(xadc.xc31.pp) - v(xadc.xc31.pn)"]
+    for n, s in zip(codes, starts):
+        r1 = (s + SETTLE_NS, s + SETTLE_NS + RAMP_NS)
+        r2 = (s + 2 * SETTLE_NS + RAMP_NS + 1, s + 2 * SETTLE_NS + 2 * RAMP_NS + 1)
+        measures += [
+            f"meas tran th1_{n} find vd when d1=0 cross=1 from={r1[0]}n to={r1[1]}n",
+            f"meas tran th31_{n} find vd when d31=0 cross=1 from={r2[0]}n to={r2[1]}n",
+            f"let fs_{n} = (th31_{n} - th1_{n})*32/30",
             f"print fs_{n}",
         ]
     body = "\n".join(measures)
@@ -102,33 +124,31 @@ def deck(header, netlist, codes, vdd_logic):
 {header}
 .include {netlist}
 .include {ROOT}/cells/salfa_adc.spice
-Vcc VCC 0 {{vdd}}
-Vdl VDDL 0 {{vdd_logic}}
+Vcc VCC 0 pwl(0 0 10n {vdd:g})
+Vdl VDDL 0 pwl(0 0 10n {vdd_logic:g})
 Vref VREFS 0 1.2
 Rref VREFS VREF 1k
-* TRIM pins from 1.2 V CMOS drivers (set by alter in .control)
-Vt3 T3S 0 0
-Vt2 T2S 0 0
-Vt1 T1S 0 0
-Vt0 T0S 0 0
+* TRIM pins from 1.2 V CMOS drivers, stepping through the codes {codes}
+Vt3 T3S 0 pwl({pwl(bits[3])})
+Vt2 T2S 0 pwl({pwl(bits[2])})
+Vt1 T1S 0 pwl({pwl(bits[1])})
+Vt0 T0S 0 pwl({pwl(bits[0])})
 Rt3 T3S TRIM3 200
 Rt2 T2S TRIM2 200
 Rt1 T1S TRIM1 200
 Rt0 T0S TRIM0 200
-* input: CM VCC-0.45 V, differential 2*Vdp (slow ramps), 50 ohm a side
-Vcm VCM 0 {{vdd-0.45}}
-Vdp NP1 VCM pwl({pwl})
+* input: CM VCC-0.45 V (following the supply ramp), differential 2*Vdp, 50 ohm a side
+Vcm VCM 0 pwl(0 0 10n {vdd - 0.45:g})
+Vdp NP1 VCM pwl({pwl(vin)})
 Edn NN1 VCM NP1 VCM -1
 Rip NP1 VINP 50
 Rin NN1 VINN 50
-* clock stopped high: the T/H tracks
-Vckp CLKP 0 {{vdd-0.2}}
-Vckn CLKN 0 {{vdd-0.4}}
+* clock stopped high (the T/H tracks), CML around VCC-0.3 V
+Vckp CLKP 0 pwl(0 0 10n {vdd - 0.2:g})
+Vckn CLKN 0 pwl(0 0 10n {vdd - 0.4:g})
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 + DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 salfa_adc
-* bias lines: a hint for the operating point (docs/failures.md)
-.nodeset v(xadc.vbn)=0.45 v(xadc.vbnh)=0.9 v(xadc.vcas)={{vdd-0.35}} v(xadc.ilref)={{vdd-1.0}}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(NP1) v(NN1) v(xadc.xc1.pp) v(xadc.xc1.pn) v(xadc.xc31.pp) v(xadc.xc31.pn)
 .control
 {body}
@@ -162,18 +182,14 @@ def predicted_code(fs_at_reset):
 
 
 def search(header, netlist):
+    """The tester's trim: full scale at the reset code, at 27 C and 2.5 V, and
+    the code that the trim law (IL proportional to 0.875 + n/60) predicts
+    nearest 400 mV from it."""
     tester = with_conditions(header, **TESTER)
-    fs = run("tester_reset", deck(tester, netlist, [RESET_CODE], TESTER["vdd_logic"]))
+    fs = run("tester", deck(tester, netlist, [RESET_CODE], TESTER["vdd"], TESTER["vdd_logic"]))
     if RESET_CODE not in fs:
         raise TrimError("no full scale at the reset code")
-    guess = predicted_code(fs[RESET_CODE])
-    codes = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 15 and c not in fs]
-    if codes:
-        fs.update(run("tester_search", deck(tester, netlist, codes, TESTER["vdd_logic"])))
-    missing = [c for c in codes if c not in fs]
-    if missing:
-        raise TrimError(f"no full scale at codes {missing}")
-    return min(fs, key=lambda c: abs(fs[c] - FS_V)), fs
+    return predicted_code(fs[RESET_CODE]), fs
 
 
 def main():
@@ -186,10 +202,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
         code, tester_fs = search(header, netlist)
-        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
-        corner = with_conditions(header, float(os.environ["SIGNOFF_TEMP"]),
-                                 float(os.environ["SIGNOFF_VDD"]), vdd_logic)
-        at_corner = run("corner", deck(corner, netlist, sorted({RESET_CODE, code}), vdd_logic))
+        vdd, vdd_logic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LOGIC"])
+        corner = with_conditions(header, float(os.environ["SIGNOFF_TEMP"]), vdd, vdd_logic)
+        codes = [RESET_CODE] if code == RESET_CODE else [RESET_CODE, code]
+        at_corner = run("corner", deck(corner, netlist, codes, vdd, vdd_logic))
         if RESET_CODE not in at_corner or code not in at_corner:
             raise TrimError("no full scale at the corner")
     except TrimError as exc:

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import kickback_post as kp  # noqa: E402
 
-P = {"fclk": 2e9, "tfall0": 0.25e-9, "tedge": 30e-12, "nwarm": 3, "ncount": 4, "tafter": 100e-12}
+P = {"fclk": 2e9, "tfall0": 2.25e-9, "tedge": 30e-12, "nwarm": 3, "ncount": 4, "tafter": 100e-12}
 NV = kp.N_PAIRS + kp.N_TAPS
 
 
@@ -18,7 +18,7 @@ def write_run(folder, bumps):
     """bumps: {(vector index, latch edge n): (amplitude V, delay after the edge s)}.
     Each bump is a decaying step: amp * exp(-(t - edge - delay)/20 ps) after edge+delay."""
     folder = Path(folder)
-    t = np.arange(0, 4.6e-9, 2e-12)
+    t = np.arange(0, 6.6e-9, 2e-12)
     dc = np.linspace(-0.2, 0.2, NV)
     waves = np.tile(dc[:, None], (1, len(t)))
     per = 1 / P["fclk"]
@@ -30,7 +30,6 @@ def write_run(folder, bumps):
     for w in waves:
         cols += [t, w]
     np.savetxt(folder / "kick_tran.txt", np.column_stack(cols))
-    (folder / "kick_dc.txt").write_text(" ".join(f"0 {d:.9e}" for d in dc) + "\n")
     vals = [P[k] for k in kp.PARAMS]
     (folder / "kick_params.txt").write_text("".join(f" 0 {v:.9e}" for v in vals) + "\n")
 
@@ -66,12 +65,20 @@ def test_single_tap_figure_is_separate(tmp_path):
     assert r["tap_error_se_mv"] == pytest.approx(20 * np.exp(-0.25), rel=0.02)
 
 
+def test_record_must_hold_the_stopped_clock_reading(tmp_path):
+    write_run(tmp_path, {})
+    data = np.loadtxt(tmp_path / "kick_tran.txt")
+    np.savetxt(tmp_path / "kick_tran.txt", data[data[:, 0] > P["tfall0"] - 0.5e-9])
+    with pytest.raises(kp.m.MeasureError):
+        kp.measure(tmp_path)
+
+
 def test_missing_or_garbled_input_fails(tmp_path):
     res = subprocess.run([sys.executable, str(ROOT / "scripts" / "kickback_post.py"), str(tmp_path)],
                          capture_output=True, text=True)
     assert res.returncode != 0 and "missing" in res.stderr
     write_run(tmp_path, {})
-    (tmp_path / "kick_dc.txt").write_text("0 1 2\n")
+    (tmp_path / "kick_tran.txt").write_text("0 1 2\n")
     res = subprocess.run([sys.executable, str(ROOT / "scripts" / "kickback_post.py"), str(tmp_path)],
                          capture_output=True, text=True)
     assert res.returncode != 0 and "kickback_post:" in res.stderr

@@ -50,24 +50,26 @@ def fake_run(table):
     return run
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_search_keeps_the_code_nearest_400_mv_in_both_orders(monkeypatch, order):
-    # the predicted code is 9; its neighbours are nearer or farther in turn
-    table = {c: 0.4 * 0.99 * il(c) / il(8) for c in range(16)}
-    near, far = (8, 10) if order == 0 else (10, 8)
-    table[near] = 0.4005
-    table[far] = 0.4020
-    table[9] = 0.4030
+@pytest.mark.parametrize("gain", [0.93, 1.06])
+def test_search_measures_the_reset_code_and_predicts(monkeypatch, gain):
+    table = {c: 0.4 * gain * il(c) / il(8) for c in range(16)}
     monkeypatch.setattr(tb, "run", fake_run(table))
-    monkeypatch.setattr(tb, "predicted_code", lambda fs: 9)
     code, fs = tb.search(HEADER, "cells.spice")
-    assert code == near
-    assert set(fs) == {8, 9, 10}
+    assert set(fs) == {8}
+    assert code == min(range(16), key=lambda n: abs(table[n] - 0.4))
 
 
-def test_code_lines_set_each_bit():
-    assert tb.code_lines(9, 1.2) == ["alter vt0 = 1.2", "alter vt1 = 0.0", "alter vt2 = 0.0", "alter vt3 = 1.2"]
-    assert tb.code_lines(6, 1.14) == ["alter vt0 = 0.0", "alter vt1 = 1.14", "alter vt2 = 1.14", "alter vt3 = 0.0"]
+def test_deck_steps_the_trim_pins_through_the_codes():
+    text = tb.deck(HEADER, "cells.spice", [8, 11], 2.5, 1.2)
+    starts = tb.schedule([8, 11])
+    t_switch = starts[1] - tb.SETTLE_CODE_NS
+    # TRIM0: 8 has bit 0 low, 11 has it high; TRIM3 high in both
+    line0 = next(l for l in text.splitlines() if l.startswith("Vt0 "))
+    assert f"{t_switch - 1:g}n 0 {t_switch:g}n 1.2" in line0
+    line3 = next(l for l in text.splitlines() if l.startswith("Vt3 "))
+    assert "0n 0 10n 1.2" in line3 and f"{t_switch:g}n 1.2" in line3
+    assert "print fs_8" in text and "print fs_11" in text
+    assert " uic" in text and ".temp 85" in text
 
 
 def test_failed_measure_is_an_error(monkeypatch, tmp_path):

@@ -26,16 +26,45 @@ found by hand analysis of the levels before simulation.
   overrange. Fix: follower collectors on VCF = VCC-0.22 V through a 16.7 ohm
   rppd shared by the 18 followers.
 
-## Operating point
+## Operating point and start
 
 - **The whole macro's operating point failed** (tha bench, typ: "Transient op
   failed, timestep too small", every node NaN). Cause: Newton, gmin and
-  source stepping drive an npn13G2's self-heating node to NaN ("temperature
-  limiting function received NaN"), with the bias loops, clock buffer, T/H
-  and ladder together; any three of them converged. Nodesets and gmin or
-  rshunt options did not help. Fix: ngspice's pseudo-transient operating
-  point alone, `optran 0 0 0 2n 2u 0`, set once for every simulation in
-  signoff/salfa.toml ([spice] init).
+  source stepping, and ngspice's pseudo-transient operating point (optran),
+  start every node at 0 V with the supplies at full value; bases hanging on
+  resistors to VCC (emitter-follower bases, the bias cell's level-shift
+  followers XFR and XFA, the cascode bases, which a 5 pF capacitor tied to
+  VCC) then see up to 2.5 V of Vbe at once, and the npn13G2 self-heating
+  node went to NaN ("temperature limiting function received NaN"). Nodesets,
+  gmin, rshunt and supply ramping inside optran did not help for every
+  bench; optran alone passed on some decks and failed on others. Fix: the
+  clocked benches (adc, kickback, stress, trim) power the macro up from 0 V
+  (supplies and common modes ramp in 10 ns, transient from zero with uic)
+  and let the bias settle 0.5 us with the clock stopped, as the startup
+  bench shows it does (about 0.25 us); the tha bench, which needs an
+  operating point for its ac analysis, keeps optran with a nodeset on the
+  bias lines. The VCAS decoupling capacitor now goes to GND, and the
+  encoder's reference capacitor too.
+- **The ac analysis's operating point landed elsewhere** (tha bench, typ: gain
+  0.54 in the ac analysis while the transient showed 0.90 at 968 MHz).
+  Cause: the pseudo-transient operating point without a hint settled in
+  another state. Fix: a nodeset on the four bias lines.
+- **`alter` before `tran` switched optran off** (trim bench): ngspice then
+  took the operating point by plain Newton, which failed. Fix: the trim
+  bench steps the TRIM pins with pwl sources inside one powered-up
+  transient instead.
+- **Runs stopped with "timestep too small" in the encoder's bit-4 output
+  latch** (adc and stress benches, typ), at the end of the power-up with the
+  clock stopped, or soon after the clock started; rshunt = 1 Gohm,
+  gmin = 1e-10 and tighter vntol and abstol did not help; a sine at the
+  input during the power-up made it fail at 24 ns. Fix: reltol = 1e-4
+  (gear) in the clocked whole-macro benches, and the input sine starts 2 ns
+  before the clock, after the power-up.
+- **The whole converter's transient stopped at 3.29 ns** ("timestep too
+  small" in cml2cmos's bit-4 follower, the busiest output at a near-Nyquist
+  input), with the divider's speed-up capacitor and without it, and with a
+  steady 100 uA sink in the follower too. Fix: no followers in cml2cmos; the
+  dividers (50 k) hang on DP/DN directly.
 
 ## Comparator
 
