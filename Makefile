@@ -1,19 +1,19 @@
 # SALFA: 5-bit 2 GS/s flash ADC macro, IHP SG13G2.
 # make setup     Python packages the scripts import (the EDA tools and the kit
 #                are the machine's: ngspice, signoff, $PDK_ROOT/ihp-sg13g2)
-# make netlists  regenerate the generated netlists (ladder, Vce probe)
+# make netlists  regenerate the generated netlists (ladder, encoder and cml2cmos, Vce probe)
 # make check-generated  fail if a committed generated file is stale
 # make run       the whole converter at typical: ENOB, code errors, power and
-#                its spectrum (build/run/spectrum.png)
+#                its spectrum (build/run/spectrum.png); signoff also runs the
+#                3 GS/s and 85 C variants of the adc rows at typical
 # make test      what CI runs: signoff run on every configuration in signoff/,
 #                then the Python tests
-# make sweep-*   longer sweeps, outside CI (results recorded in docs/sweeps.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: setup netlists check-generated run test pytest signoff sweep-corners
+.PHONY: setup netlists check-generated run test pytest signoff
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,7 +27,8 @@ check-generated: netlists
 	git diff --exit-code -- cells/ladder.spice cells/encoder.spice cells/cml2cmos.spice benches/encoder.sp benches/vce_probe.inc
 
 run: setup
-	$(SIGNOFF) sim signoff/salfa.toml adc --corner typ | tee build/run.log
+	mkdir -p build/run
+	$(SIGNOFF) sim signoff/salfa.toml adc --corner typ --samples 0 | tee build/run/adc.log
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/salfa.sim.adc/spec/adc/typ build/run/spectrum.png
 
 signoff:

@@ -155,7 +155,9 @@ CT31N T31N 0 15f
 
 * reltol 1e-4: at 1e-3 the run stopped ("timestep too small") in the encoder's
 * stopped-clock latches near the end of the power-up (docs/failures.md)
-.options method=gear reltol=1e-4
+* KLU: the whole macro's matrix (about 24,000 equations) factors several times
+* faster than with the default sparse solver
+.options method=gear reltol=1e-4 klu
 .save v(A0) v(B0) v(A1) v(B1) v(A2) v(B2) v(A3) v(B3) v(A4) v(B4) v(A5) v(B5) v(A6) v(B6) v(A7) v(B7) v(A8) v(B8) v(A9) v(B9) v(A10) v(B10) v(A11) v(B11) v(A12) v(B12) v(A13) v(B13) v(A14) v(B14) v(A15) v(B15) v(A16) v(B16) v(A17) v(B17) v(A18) v(B18) v(A19) v(B19) v(A20) v(B20) v(A21) v(B21) v(A22) v(B22) v(A23) v(B23) v(A24) v(B24) v(A25) v(B25) v(A26) v(B26) v(A27) v(B27) v(A28) v(B28) v(A29) v(B29) v(A30) v(B30) v(A31) v(B31) v(A32) v(B32)
 .csparam c_fclk = {fclk}
 .csparam c_tfall0 = {tfall0}

@@ -127,10 +127,10 @@ XCC3 o3 zc3 cap_cmim w=58u l=58u
 XRZ3 zc3 VCAS GND rppd w=1u l=11.5u
 * bleed 200 uA (10.8 k) keeps the pass device's gm up with no base current
 XRBL VCAS GND GND rppd w=1u l=41.4u
-* decoupling to GND: holds the cascode bases against kickback. (It was tied to VCC:
-* with every node at 0 V at the start of a transient and VCC at full value,
-* that drove 2.5 V into the cascodes' base-emitter junctions at once:
-* docs/failures.md)
-XCD3 VCAS GND cap_cmim w=58u l=58u
+* decoupling to VCC: VCAS follows VCC at high frequency and through a supply
+* ramp, holds the bases against kickback. (Tied to GND, VCAS lagged a 10 ns
+* supply ramp and the VCAS follower XFA saw 2.04 V of Vce: stress bench,
+* slow_cold; docs/failures.md)
+XCD3 VCC VCAS cap_cmim w=58u l=58u
 XW4 VCAS GND cparasitic c=20f
 .ends bias

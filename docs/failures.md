@@ -43,8 +43,10 @@ found by hand analysis of the levels before simulation.
   and let the bias settle 0.5 us with the clock stopped, as the startup
   bench shows it does (about 0.25 us); the tha bench, which needs an
   operating point for its ac analysis, keeps optran with a nodeset on the
-  bias lines. The VCAS decoupling capacitor now goes to GND, and the
-  encoder's reference capacitor too.
+  bias lines. The encoder's reference capacitor now goes to GND. (The VCAS
+  decoupling capacitor went to GND for a while too; that made VCAS lag the
+  supply ramp, and the VCAS follower in the bias cell saw 2.04 V of Vce in
+  the stress bench at slow_cold, so it is back on VCC.)
 - **The ac analysis's operating point landed elsewhere** (tha bench, typ: gain
   0.54 in the ac analysis while the transient showed 0.90 at 968 MHz).
   Cause: the pseudo-transient operating point without a hint settled in
@@ -53,13 +55,21 @@ found by hand analysis of the levels before simulation.
   took the operating point by plain Newton, which failed. Fix: the trim
   bench steps the TRIM pins with pwl sources inside one powered-up
   transient instead.
-- **Runs stopped with "timestep too small" in the encoder's bit-4 output
-  latch** (adc and stress benches, typ), at the end of the power-up with the
-  clock stopped, or soon after the clock started; rshunt = 1 Gohm,
-  gmin = 1e-10 and tighter vntol and abstol did not help; a sine at the
-  input during the power-up made it fail at 24 ns. Fix: reltol = 1e-4
-  (gear) in the clocked whole-macro benches, and the input sine starts 2 ns
-  before the clock, after the power-up.
+- **Runs stop with "timestep too small", ngspice naming the encoder's bit-4
+  output-latch clock device** (adc, trim and stress benches), in a quiet
+  part of the power-up or soon after the clock starts. What was tried:
+  rshunt = 1 Gohm, gmin = 1e-10, tighter vntol and abstol, the default
+  sparse solver instead of KLU, a 0.2 ns step limit, the 10 ps step limit
+  starting 30 ns earlier, and a 50 k keep-alive resistor across each
+  flip-flop clock device (kept: it does no harm); none removed the stop in
+  every run. reltol = 1e-4 (gear) and starting the input sine 2 ns before
+  the clock, after the power-up, made the nominal typical run and most
+  others pass. Still open (signoff/pending): six of the nine adc runs, two
+  trim runs and the tha run at fast_hot (optran operating point) stop this
+  way in CI. ngspice names the first unconverged device of its list, which
+  is the last instance parsed, so the device named need not be the cause.
+  Next: find the unconverged node (ngspice's per-node convergence report)
+  and the npn13G2 self-heating NaN that each of these runs prints.
 - **The whole converter's transient stopped at 3.29 ns** ("timestep too
   small" in cml2cmos's bit-4 follower, the busiest output at a near-Nyquist
   input), with the divider's speed-up capacitor and without it, and with a
@@ -125,3 +135,34 @@ found by hand analysis of the levels before simulation.
   (455 ns).
 - **Ladder current settled in 614 ns at fast_hot**: the cascode gate line
   (about 10 pF) was charged at 31 uA. Fix: a 62.5 uA bias (about 230 ns).
+
+## Figures not met yet (schematic, CI run of this issue)
+
+- **code_errors_tt: 44 of 64 samples more than 1 LSB off** (adc bench, typ),
+  while ENOB is 4.46 (met). The output codes span 4 to 27 where the ideal
+  ones span 1 to 30: the converter's gain at 968.75 MHz is about 0.81. Cause
+  (tha bench, typ): the held amplitude is 0.90 of the input 200 ps into the
+  hold (droop of the hold capacitor by the output pair's base current, about
+  3 %, and the output amplifier and coarse ladder still settling from the
+  previous, opposite sample), and the ladder and preamplifiers lose more
+  before the latch edge. Static full scale is right (trim bench, typ, code 8:
+  -0.03 to +1.4 LSB). Next: a larger hold capacitor (300 fF halves the
+  droop) and a faster output stage (RL 50 ohm at 6 mA a side), then the
+  adc bench again.
+- **ladder_settle: 3.1 to 4.0 mV against 1.25 mV** (kickback bench, every
+  corner). Cause (a T/H-and-ladder run, typ): when the T/H returns to track
+  after the latch edge, the hold nodes' common mode steps by about 20 mV;
+  the output pair's emitter node carries the large lv nMOS tails' drain
+  capacitance, so the step becomes a 50 mV common-mode spike at the coarse
+  tops, which the coarse arrays carry to the top and bottom of the ladder
+  with different delays: comparators near the ends see it as a differential
+  error (up to 28 mV 50 ps after the latch edge, 3-5 mV at 100 ps). Next:
+  smaller tail capacitance on the output pair or a common-mode-quiet
+  return to track.
+- **fs_error at slow_cold and fast_hot: 0.85 to 1.3 and 2.1 to 2.2 LSB**
+  (trim bench, trimmed at 27 C and 2.5 V, measured at the corner's own
+  temperature and supply): the second review's case 1 holds. Untrimmed
+  full scale moves from about -1.6 LSB at 0 C to +3.9 LSB at 85 C. Cause: the
+  T/H gain Rc/(RE + 2re) falls as re = Vt/I grows with temperature at
+  constant tails, and the ladder followers' and comparators' levels move
+  with Vbe. Next: a PTAT share in the T/H tails, as the review suggests.
