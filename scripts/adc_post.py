@@ -10,7 +10,6 @@ states the phase so), and its code is on DP/DN 2 periods plus tstrobe after
 that edge (fixed latency). Prints enob and code_errors; exits 1 with a
 message when an input is missing or garbled.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -45,16 +44,7 @@ def measure(folder):
     return {"enob": e, "code_errors": errors, "codes": codes, "ideal": ideal}
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("adc_post: no folder (set SIGNOFF_DIR or give one)", file=sys.stderr)
-        return 1
-    try:
-        r = measure(folder)
-    except m.MeasureError as exc:
-        print(f"adc_post: {exc}", file=sys.stderr)
-        return 1
+def report(r):
     print("codes: " + " ".join(str(c) for c in r["codes"]))
     print("ideal: " + " ".join(str(c) for c in r["ideal"]))
     print(f"code_errors = {r['code_errors']}")
@@ -63,6 +53,10 @@ def main(argv):
         return 1
     print(f"enob = {r['enob']:.4f}")
     return 0
+
+
+def main(argv):
+    return m.post_main("adc_post", argv, measure, report)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,6 @@ tfall0 + (n + 1/2)/fclk + tedge/2; edges nwarm .. nwarm+ncount-1 are counted,
 each read tafter later. Prints tap_error_mv (worst pair) and tap_error_se_mv
 (worst single tap), each the largest magnitude of (value - DC value).
 """
-import os
 import sys
 from pathlib import Path
 
@@ -56,20 +55,15 @@ def measure(folder):
     return {"tap_error_mv": pair * 1e3, "tap_error_se_mv": single * 1e3, "worst_comparator": k + 1}
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("kickback_post: no folder (set SIGNOFF_DIR or give one)", file=sys.stderr)
-        return 1
-    try:
-        r = measure(folder)
-    except m.MeasureError as exc:
-        print(f"kickback_post: {exc}", file=sys.stderr)
-        return 1
+def report(r):
     print(f"worst pair: comparator {r['worst_comparator']}")
     print(f"tap_error_mv = {r['tap_error_mv']:.4f}")
     print(f"tap_error_se_mv = {r['tap_error_se_mv']:.4f}")
     return 0
+
+
+def main(argv):
+    return m.post_main("kickback_post", argv, measure, report)
 
 
 if __name__ == "__main__":

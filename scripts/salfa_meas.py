@@ -15,6 +15,8 @@ Definitions follow the architecture plan (section ENOB):
 """
 from __future__ import annotations
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -192,3 +194,22 @@ def worst_max(values):
         raise MeasureError("no values to pick a worst from")
     i = int(np.argmax(values))
     return float(values[i]), i
+
+
+# ---------------------------------------------------------------- post scripts
+
+def post_main(name, argv, measure, report):
+    """Shared entry of the benches' post scripts: the run folder is argv[1] or
+    $SIGNOFF_DIR; a missing folder or a MeasureError prints a message and
+    gives exit status 1; otherwise report(measure(folder)) prints the figures
+    and returns the exit status."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: no folder (set SIGNOFF_DIR or give one)", file=sys.stderr)
+        return 1
+    try:
+        result = measure(folder)
+    except MeasureError as exc:
+        print(f"{name}: {exc}", file=sys.stderr)
+        return 1
+    return report(result)

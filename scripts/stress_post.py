@@ -11,7 +11,6 @@ apart, read the output word; a word other than code 0 on the low plateau or
 code 31 on the high one is an error (design review DR-4). Prints
 overrange_errors.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -41,20 +40,15 @@ def measure(folder):
     return {"overrange_errors": errors, "low": codes_lo, "high": codes_hi}
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("stress_post: no folder (set SIGNOFF_DIR or give one)", file=sys.stderr)
-        return 1
-    try:
-        r = measure(folder)
-    except m.MeasureError as exc:
-        print(f"stress_post: {exc}", file=sys.stderr)
-        return 1
+def report(r):
     print("codes at -2x full scale: " + " ".join(str(c) for c in r["low"]))
     print("codes at +2x full scale: " + " ".join(str(c) for c in r["high"]))
     print(f"overrange_errors = {r['overrange_errors']}")
     return 0
+
+
+def main(argv):
+    return m.post_main("stress_post", argv, measure, report)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,6 @@ samples at the instants t_n; the phase difference over 2*pi*fin is the
 aperture delay (effective sampling instant less t_n), wrapped to half an
 input period. Prints aperture_ps, thd_db, gain_ac.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -55,20 +54,15 @@ def measure(folder):
             "gain_ac": a_h / a_in}
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("tha_post: no folder (set SIGNOFF_DIR or give one)", file=sys.stderr)
-        return 1
-    try:
-        r = measure(folder)
-    except m.MeasureError as exc:
-        print(f"tha_post: {exc}", file=sys.stderr)
-        return 1
+def report(r):
     print(f"aperture_ps = {r['aperture_ps']:.2f}")
     print(f"thd_db = {r['thd_db']:.2f}")
     print(f"gain_ac = {r['gain_ac']:.4f}")
     return 0
+
+
+def main(argv):
+    return m.post_main("tha_post", argv, measure, report)
 
 
 if __name__ == "__main__":

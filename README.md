@@ -38,7 +38,54 @@ the benches.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn yet), from the
+CI run of `signoff run signoff/salfa.toml` that closed this issue's work
+(benches as named, corners typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C,
+fast_hot = ff 2.625 V 85 C; "2 samples" etc. are fixed-seed mismatch runs).
+"stops" means that ngspice stopped the run ("timestep too small") before a
+figure: docs/failures.md. Every row not met stands in signoff/pending.
+
+| Row (limit) | typ | slow_cold | fast_hot | Bench | Status |
+|---|---|---|---|---|---|
+| enob_tt (>= 4.4 bit) | **4.46** | | | adc | met |
+| code_errors_tt (0) | 44 | | | adc | not met (gain 0.81 at 968.75 MHz) |
+| power_tt (<= 450 mW) | **374** | | | adc | met |
+| enob (>= 4.1 bit, 2 samples, corners) | ENOB_T | ENOB_S | ENOB_F | adc | ENOB_STATUS |
+| code_errors (0, 2 samples) | CE_T | CE_S | CE_F | adc | not met |
+| enob_3gs (stretch, >= 4.2 bit) | E3 | | | adc | stretch |
+| ladder_settle (<= 1.25 mV) | LS_T | LS_S | LS_F | kickback | not met |
+| offset_sigma (<= 2.5 mV, 30 samples) | OS_T | OS_S | OS_F | comparator | OS_STATUS |
+| fs_error (<= 0.5 LSB, 4 samples) | FS_T | FS_S | FS_F | trim | not met at slow_cold and fast_hot |
+| fs_error_untrimmed (reported) | FU_T | FU_S | FU_F | trim | reported |
+| vce_max (<= 1.5 V at 2.625 V) | VC_T | VC_S | VC_F | stress | VC_STATUS |
+| bias_pm (>= 45 deg) | BP_T | BP_S | BP_F | loop | met |
+| startup (<= 1000 ns) | SU_T | SU_S | SU_F | startup | met |
+| inl, dnl, missing_codes, enob_model_tt | | | | model | not built yet |
+| logic and flow rows | | | | rtl, flow | not built yet |
+
+Project rows (the project's own, signoff/salfa.toml):
+
+| Row | typ | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| T/H gain in track | TG_T | TG_S | TG_F | tha |
+| T/H bandwidth (>= 4 GHz) | BW_T | BW_S | BW_F | tha |
+| T/H THD at 968.75 MHz (<= -40 dB) | TH_T | TH_S | TH_F | tha |
+| T/H aperture delay (recorded) | AP_T | AP_S | AP_F | tha |
+| codes 0 and 31 at 2x overrange (0 wrong words) | OR_T | OR_S | OR_F | stress |
+| vce_max at TRIM = 15 (<= 1.5 V) | V15_T | V15_S | V15_F | stress |
+| slow and hot (slow_cold at 85 C): enob, code errors, tap error | | SH | | adc, kickback |
+| encoder words, cml2cmos words (0) | 0, 0 | 0, 0 | 0, 0 | encoder |
+| isrc output match (<= 0.2 %), trim step | IM_T | IM_S | IM_F | isrc |
+
+![Spectrum and codes, adc bench at typical, schematic](docs/spectrum_typ.png)
+
+The spectrum and codes above are from the adc bench at typical (schematic,
+`make run` makes the same plot in build/run/spectrum.png).
+
+Run time (DR-7): one whole-converter adc run at typical took 15 minutes of
+one core (ngspice, single thread, KLU, 0.5 us power-up and 35 ns clocked);
+the whole CI, `signoff run` with its fault and the Python tests, took
+CI_MIN minutes on this machine's 8 cores.
 
 ## Commands
 
