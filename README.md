@@ -38,9 +38,10 @@ the benches.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), from the
-CI run of `signoff run signoff/salfa.toml` that closed this issue's work
-(benches as named, corners typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C,
+All figures below are from the schematic (no layout is drawn yet), from one
+run of `.ci/run` on a clean clone at the end of this work (`signoff run
+signoff/salfa.toml`; its build/signoff/salfa/report.json holds every figure;
+benches as named, corners typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C,
 fast_hot = ff 2.625 V 85 C; "2 samples" etc. are fixed-seed mismatch runs).
 "stops" means that ngspice stopped the run ("timestep too small") before a
 figure: docs/failures.md. Every row not met stands in signoff/pending.
@@ -50,16 +51,16 @@ figure: docs/failures.md. Every row not met stands in signoff/pending.
 | enob_tt (>= 4.4 bit) | **4.46** | | | adc | met |
 | code_errors_tt (0) | 44 | | | adc | not met (gain 0.81 at 968.75 MHz) |
 | power_tt (<= 450 mW) | **374** | | | adc | met |
-| enob (>= 4.1 bit, 2 samples, corners) | ENOB_T | ENOB_S | ENOB_F | adc | ENOB_STATUS |
-| code_errors (0, 2 samples) | CE_T | CE_S | CE_F | adc | not met |
-| enob_3gs (stretch, >= 4.2 bit) | E3 | | | adc | stretch |
-| ladder_settle (<= 1.25 mV) | LS_T | LS_S | LS_F | kickback | not met |
-| offset_sigma (<= 2.5 mV, 30 samples) | OS_T | OS_S | OS_F | comparator | OS_STATUS |
-| fs_error (<= 0.5 LSB, 4 samples) | FS_T | FS_S | FS_F | trim | not met at slow_cold and fast_hot |
-| fs_error_untrimmed (reported) | FU_T | FU_S | FU_F | trim | reported |
-| vce_max (<= 1.5 V at 2.625 V) | VC_T | VC_S | VC_F | stress | VC_STATUS |
-| bias_pm (>= 45 deg) | BP_T | BP_S | BP_F | loop | met |
-| startup (<= 1000 ns) | SU_T | SU_S | SU_F | startup | met |
+| enob (>= 4.1 bit, 2 samples, corners) | stops (2 of 2) | 4.41 (sample 1); sample 2 stops | stops (2 of 2) | adc | 5 of 6 runs stop |
+| code_errors (0, 2 samples) | stops | 42 (sample 1) | stops | adc | not met |
+| enob_3gs (stretch, >= 4.2 bit) | stops | | | adc | stretch |
+| ladder_settle (<= 1.25 mV) | 3.76 | 3.34 | 3.10 | kickback | not met |
+| offset_sigma (<= 2.5 mV, 30 samples) | **1.07** | **0.98** | **1.29** | comparator | met |
+| fs_error (<= 0.5 LSB, 4 samples) | **0.03-0.22** | 0.85-1.29 | 2.09 (2 runs stop) | trim | not met at slow_cold and fast_hot |
+| fs_error_untrimmed (reported) | -0.34 to +1.42 | -1.62 to +0.14 | +2.09 to +3.12 | trim | reported |
+| vce_max (<= 1.5 V at 2.625 V) | **1.471** | 1.501 | **1.431** | stress | not met at slow_cold (bias follower XFA) |
+| bias_pm (>= 45 deg) | **58.3** | **63.1** | **53.4** | loop | met |
+| startup (<= 1000 ns) | **332** | **345** | **352** | startup | met |
 | inl, dnl, missing_codes, enob_model_tt | | | | model | not built yet |
 | logic and flow rows | | | | rtl, flow | not built yet |
 
@@ -67,15 +68,15 @@ Project rows (the project's own, signoff/salfa.toml):
 
 | Row | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| T/H gain in track | TG_T | TG_S | TG_F | tha |
-| T/H bandwidth (>= 4 GHz) | BW_T | BW_S | BW_F | tha |
-| T/H THD at 968.75 MHz (<= -40 dB) | TH_T | TH_S | TH_F | tha |
-| T/H aperture delay (recorded) | AP_T | AP_S | AP_F | tha |
-| codes 0 and 31 at 2x overrange (0 wrong words) | OR_T | OR_S | OR_F | stress |
-| vce_max at TRIM = 15 (<= 1.5 V) | V15_T | V15_S | V15_F | stress |
-| slow and hot (slow_cold at 85 C): enob, code errors, tap error | | SH | | adc, kickback |
+| T/H gain in track | 0.975 | 0.982 | operating point fails | tha |
+| T/H bandwidth (>= 4 GHz) | 37 GHz | 28 GHz | operating point fails | tha |
+| T/H THD at 968.75 MHz (<= -40 dB) | -58.5 dB | -59.0 dB | operating point fails | tha |
+| T/H aperture delay (recorded) | 34.4 ps | 38.4 ps | operating point fails | tha |
+| codes 0 and 31 at 2x overrange (0 wrong words) | 0 | 0 | 0 | stress |
+| vce_max at TRIM = 15 (<= 1.5 V) | 1.496 V | 1.539 V (not met) | 1.432 V | stress |
+| slow and hot (slow_cold at 85 C): enob, code errors, tap error | | ENOB 4.50 (met), code errors 48, tap error 4.05 mV | | adc, kickback |
 | encoder words, cml2cmos words (0) | 0, 0 | 0, 0 | 0, 0 | encoder |
-| isrc output match (<= 0.2 %), trim step | IM_T | IM_S | IM_F | isrc |
+| isrc output match (<= 0.2 %), trim step | 0.037 %, step 1.65 % | 0.031 % | 0.058 % | isrc |
 
 ![Spectrum and codes, adc bench at typical, schematic](docs/spectrum_typ.png)
 
@@ -85,7 +86,7 @@ The spectrum and codes above are from the adc bench at typical (schematic,
 Run time (DR-7): one whole-converter adc run at typical took 15 minutes of
 one core (ngspice, single thread, KLU, 0.5 us power-up and 35 ns clocked);
 the whole CI, `signoff run` with its fault and the Python tests, took
-CI_MIN minutes on this machine's 8 cores.
+about 25 minutes on this machine's 8 cores.
 
 ## Commands
 

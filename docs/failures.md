@@ -62,11 +62,16 @@ found by hand analysis of the levels before simulation.
   sparse solver instead of KLU, a 0.2 ns step limit, the 10 ps step limit
   starting 30 ns earlier, and a 50 k keep-alive resistor across each
   flip-flop clock device (kept: it does no harm); none removed the stop in
-  every run. reltol = 1e-4 (gear) and starting the input sine 2 ns before
-  the clock, after the power-up, made the nominal typical run and most
-  others pass. Still open (signoff/pending): six of the nine adc runs, two
-  trim runs and the tha run at fast_hot (optran operating point) stop this
-  way in CI. ngspice names the first unconverged device of its list, which
+  every run. reltol = 1e-4 (gear) in the kickback and stress benches,
+  2e-4 in the adc bench, and starting the input sine 2 ns before the clock,
+  after the power-up, made the nominal typical run, all kickback and stress
+  runs and most trim runs pass; which runs stop changes with any change to
+  the deck. Still open (signoff/pending): seven of the eleven adc runs, two
+  trim runs (in the power-up, at fast_hot) and the tha run at fast_hot
+  (optran operating point) stop this way in CI. Most adc stops fall about
+  0.5 ns before the input sine starts (a breakpoint after the quiet power-up);
+  starting it at a zero crossing, without a step, moved the stops to the
+  first 30 ns of the power-up instead. ngspice names the first unconverged device of its list, which
   is the last instance parsed, so the device named need not be the cause.
   Next: find the unconverged node (ngspice's per-node convergence report)
   and the npn13G2 self-heating NaN that each of these runs prints.
