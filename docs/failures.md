@@ -66,7 +66,7 @@ found by hand analysis of the levels before simulation.
   2e-4 in the adc bench, and starting the input sine 2 ns before the clock,
   after the power-up, made the nominal typical run, all kickback and stress
   runs and most trim runs pass; which runs stop changes with any change to
-  the deck. Still open (signoff/pending): seven of the eleven adc runs, two
+  the deck. Still open (signoff/pending): six of the nine adc runs, two
   trim runs (in the power-up, at fast_hot) and the tha run at fast_hot
   (optran operating point) stop this way in CI. Most adc stops fall about
   0.5 ns before the input sine starts (a breakpoint after the quiet power-up);
