@@ -86,7 +86,7 @@ The spectrum and codes above are from the adc bench at typical (schematic,
 Run time (DR-7): one whole-converter adc run at typical took 15 minutes of
 one core (ngspice, single thread, KLU, 0.5 us power-up and 35 ns clocked);
 the whole CI, `signoff run` with its fault and the Python tests, took
-about 25 minutes on this machine's 8 cores.
+22 to 25 minutes on this machine's 8 cores (1345 s in the last run of `.ci/run`).
 
 ## Commands
 
