@@ -46,9 +46,8 @@ Rt2 TRIM2 0 200
 Rt1 TRIM1 0 200
 Rt0 TRIM0 0 200
 * input: CM VCC-0.45 V (ramping with VCC), sine at the source from tsin, 2 ns
-* before the clock starts (a sine during the power-up forces small steps while
-* the latches' off devices carry no current, and the npn13G2 self-heating
-* model stalled there: docs/failures.md); 50 ohm a side
+* before the clock starts (with the sine running through the power-up, runs
+* stopped 24 ns in with "timestep too small": docs/failures.md); 50 ohm a side
 Vicm ICM 0 pwl(0 0 10n {vdd-0.45})
 Vip VIPS ICM dc 0 sin(0 {amp/2} {fin} {tsin} 0 {phdeg})
 Vin VINS ICM dc 0 sin(0 {-amp/2} {fin} {tsin} 0 {phdeg})

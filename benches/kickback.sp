@@ -153,8 +153,8 @@ CT30N T30N 0 15f
 CT31P T31P 0 15f
 CT31N T31N 0 15f
 
-* reltol 1e-4: at 1e-3 the run stopped ("timestep too small") in the encoder's
-* stopped-clock latches near the end of the power-up (docs/failures.md)
+* reltol 1e-4, as in the stress bench: at 1e-3 whole-macro runs stopped
+* ("timestep too small"; docs/failures.md)
 * KLU: the whole macro's matrix (about 24,000 equations) factors several times
 * faster than with the default sparse solver
 .options method=gear reltol=1e-4 klu

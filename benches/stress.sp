@@ -66,8 +66,8 @@ Cdn3 DN3 0 50f
 Cdp4 DP4 0 50f
 Cdn4 DN4 0 50f
 
-* reltol 1e-4: at 1e-3 the run stopped ("timestep too small") in the encoder's
-* stopped-clock latches near the end of the power-up (docs/failures.md)
+* reltol 1e-4: at 1e-3 the run stopped ("timestep too small") soon after the
+* clock started (docs/failures.md)
 * KLU: the whole macro's matrix (about 24,000 equations) factors several times
 * faster than with the default sparse solver
 .options method=gear reltol=1e-4 klu
