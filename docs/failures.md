@@ -76,10 +76,11 @@ found by hand analysis of the levels before simulation.
   Next: find the unconverged node (ngspice's per-node convergence report)
   and the npn13G2 self-heating NaN that each of these runs prints.
 - **The whole converter's transient stopped at 3.29 ns** ("timestep too
-  small" in cml2cmos's bit-4 follower, the busiest output at a near-Nyquist
-  input), with the divider's speed-up capacitor and without it, and with a
-  steady 100 uA sink in the follower too. Fix: no followers in cml2cmos; the
-  dividers (50 k) hang on DP/DN directly.
+  small", ngspice naming cml2cmos's bit-4 follower, the busiest output at a
+  near-Nyquist input), with the divider's speed-up capacitor and without it,
+  and with a steady 100 uA sink in the follower too. Change: no followers in
+  cml2cmos; the dividers (50 k) hang on DP/DN directly. Later stops named the
+  encoder instead (below), so the follower may not have been the cause.
 
 ## Comparator
 
