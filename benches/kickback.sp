@@ -2,11 +2,10 @@ SALFA kickback: ladder taps under a running clock, against the stopped clock
 * Input stage, T/H, buffered ladder and the 31 comparators on transistors
 * (with bias, ladder_isrc and clkbuf), DC input, clock running at 2 GS/s.
 * Figure tap_error_mv (scripts/kickback_post.py): the largest deviation, over
-* every comparator k and the counted latch edges, of its differential tap
-* pair A_k - B_(32-k) from its DC value, 100 ps after the latch edge (CLK pin
-* rising, 50 %). The pair is what a comparator compares; the common mode of
-* the taps moves with the T/H's track and hold and is rejected by it, so the
-* single-ended worst is printed beside it as tap_error_se_mv, for the record.
+* every single tap A0..A32, B0..B32 and the counted latch edges, from its DC
+* value, 100 ps after the latch edge (CLK pin rising, 50 %). The worst
+* differential pair A_k - B_(32-k), which comparator k compares, is printed
+* beside it as tap_error_pair_mv.
 * DC value: the taps 1 ns before the first clock edge, with the same input
 * and the clock stopped (high): the macro powers up from 0 V (supplies and
 * common modes ramp in 10 ns, transient from zero: uic) and its bias settles

@@ -1,32 +1,220 @@
-Second reading of the plan: cases that held
-===========================================
+..
+   ===========================================================================
+   design_review.rst  SALFA design review findings and their coverage
+   ===========================================================================
 
-The second reading of the plan and the specification raised three cases. The
-project's review table, docs/review.md, gives each its run and result (rows
-S-1 to S-3); this page keeps, in brief, the cases that held for the plan.
+SALFA design review
+===================
 
-Case 1: a trim searched at each corner hides the drift of full scale
---------------------------------------------------------------------
+1. Findings
+-----------
 
-Held. The trim bench (scripts/trim_bench.py) now searches the trim code at
-the tester's conditions (27 C, 2.5 V), keeps it, and measures full scale at
-the corner's own temperature and supply. Measured that way, on the
-schematic, full scale after trim is off by about 1 LSB at 0 C and 2 LSB at
-85 C against the 0.5 LSB limit: the drift is real, and it is on the pending
-list. The T/H's gain falls with temperature (re = Vt/I grows at constant
-tails); a PTAT share in the T/H tails is the planned fix.
+The plan was read before any circuit existed (findings DR-1 to DR-10), read a
+second time against the specification (cases S-1 to S-3), and the first
+landing was read with its clean-clone CI run and experiments on its decks
+(R-1 to R-11, then R-12 to R-16 on the revised plan). The table below gives
+every finding with its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it with its latest result. Severity is
+high where a binding row of the specification fails, medium where a project
+row or a budget fails, and low where only the documents or the project's
+organisation are affected. Figures are schematic simulations unless a line
+says otherwise, and each names its bench and corner.
 
-Case 3: the Vce stress covers one trim code
--------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 27 32
 
-Held for the plan: the lowest fine tap falls further at TRIM = 15. The
-stress bench takes a trim code ({trim}), and the project row vce_max_trim15
-runs it at TRIM = 15 and 2.625 V at every corner. The ladder's followers
-have their collectors on a rail 0.22 V below VCC.
-
-Case 2: asynchronous Gray sampling can count a missing code
-------------------------------------------------------------
-
-Not checked yet: the test logic is not built. Its description in
-signoff/pending carries the rule that a tester-clock edge must capture one
-whole, stable output word.
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - DR-1
+     - Per-instance HBT mismatch (area sigma 10 % an instance, whatever Nx)
+       breaks offset, INL, DNL and ENOB when a matched side is one device.
+     - high
+     - 16 separate Nx=1 preamp input instances a side, 16 a ladder follower,
+       never m= on matched devices.
+     - offset_sigma (comparator bench, 30 samples a corner): 1.07, 0.98 and
+       1.29 mV at typ, slow_cold and fast_hot against 2.5 mV. Planted fault
+       tests/faults/comparator_shared_mismatch.patch (one m=16 instance) is
+       caught. INL, DNL and missing codes wait for the model (pending).
+   * - DR-2
+     - T/H stages at full switching distort (DC drop equal to the swing).
+     - high
+     - Every T/H stage's DC drop at least twice its per-side swing.
+     - tha bench: THD -58.5 dB (typ) and -59.0 dB (slow_cold) at 968.75 MHz,
+       gain 0.975 and 0.982. fast_hot: see R-4.
+   * - DR-3
+     - The 64-sample ENOB depends on the sampling phase (4.63 to 5.02 for an
+       ideal quantiser).
+     - medium
+     - The input phase is stated once against the CLK pin with the typical
+       aperture delay from the tha bench, never tuned.
+     - tests/test_adc_post.py (ideal quantiser 4.632 at zero phase, 4.625 to
+       5.017 over 16 ps). The model's own aperture delay waits for the model.
+   * - DR-4
+     - No one-hot line for code 0: all ROM lines low below -187.5 mV.
+     - high
+     - 32 gates, H_0 = /T_1 driving every complement line.
+     - encoder bench (0 wrong words at every corner), project row
+       overrange_codes (stress bench, 0 wrong words at 2x overrange at every
+       corner), tests/test_gen_encoder.py.
+   * - DR-5
+     - ROM lines into a data-over-clock flip-flop need three Vbe.
+     - medium
+     - A cascoded single-level re-level buffer a bit.
+     - encoder bench at slow_cold: 0 wrong words.
+   * - DR-6
+     - The locked corners pair slow with cold and hide slow and hot.
+     - medium
+     - Tails from VREF over rppd, IL from VREF over rsil. Project rows repeat
+       enob, code_errors and ladder_settle at slow_cold with 85 C.
+     - enob_slow_hot, code_errors_slow_hot, ladder_settle_slow_hot (adc and
+       kickback benches).
+   * - DR-7
+     - CI time: an unmeasured whole-converter run may not fit.
+     - medium
+     - Measure one whole-converter run first, size every bench from measured
+       times.
+     - README, section Run time (CPU time of one adc run and of the whole CI).
+   * - DR-8
+     - The 3 GS/s hold budget does not fit (190 ps against 167 ps).
+     - low
+     - A 3 GS/s column in the timing budget. The row is a stretch row.
+     - enob_3gs (adc bench at 3 GS/s, typ), printed, gates nothing.
+   * - DR-9
+     - A static overrange input misses the Vce peak.
+     - high
+     - Stress bench: supply ramp, then a slow sweep through 2x full scale
+       while clocked, Vce of every npn13G2.
+     - vce_max (stress bench at 2.625 V, every corner).
+   * - DR-10
+     - T/H input pair Vce reaches 1.52 V with the input CM at VCC-0.5 V.
+     - high
+     - Input common mode VCC-0.45 V.
+     - vce_max. The input pair is not the worst device at any corner.
+   * - S-1
+     - A trim searched at each corner hides full-scale drift with
+       temperature.
+     - high
+     - The trim code is found at 27 C and 2.5 V and kept, as the tester does.
+     - fs_error (trim bench, 4 samples a corner): the drift is shown, see R-5
+       and R-15.
+   * - S-2
+     - Sampling the five Gray bits directly on TCK can read a missing code
+       near a toggling pair of words.
+     - high
+     - A capture block loads one whole word into a CML holding register once
+       a TCK period (R-8).
+     - Not built yet (signoff/pending, test_logic).
+   * - S-3
+     - The Vce stress covers one trim code; TRIM = 15 lowers the bottom fine
+       tap further.
+     - high
+     - Stress bench at TRIM = 15 too. Follower collectors on a lower rail.
+     - project row vce_max_trim15 (stress bench at 2.625 V, every corner).
+   * - R-1
+     - The hold-to-latch path is about twice too slow: gain 0.81 near Nyquist,
+       44 of 64 samples more than 1 LSB off.
+     - high
+     - A single-pole equivalent of at most 50 ps from the hold node to the
+       preamp outputs at slow_cold.
+     - code_errors_tt and code_errors (adc bench), project row hold_to_latch
+       (step bench, every corner).
+   * - R-2
+     - The kickback bench printed the worst tap pair where the locked row
+       names a single tap.
+     - high
+     - tap_error_mv is the worst single tap, the pair is printed beside it as
+       tap_error_pair_mv.
+     - tests/test_kickback_post.py (worst tap and worst pair, each picked in
+       both orders), ladder_settle.
+   * - R-3
+     - The T/H's return to track is a common-mode step at LA/LB that the
+       coarse arrays turn differential near the ladder's ends.
+     - high
+     - At most 10 mV of common-mode step at LA/LB through the track and hold
+       transitions.
+     - ladder_settle, ladder_settle_slow_hot (kickback bench).
+   * - R-4
+     - Whole-converter runs stop with "timestep too small" (5 of 8 adc runs,
+       both trim runs at fast_hot, the tha run at fast_hot).
+     - high
+     - Find the cause at the circuit or the deck, easing nothing.
+     - Every adc, trim, stress, kickback and tha run of CI completes
+       (doc/failures.md has the cause).
+   * - R-5
+     - Full scale drifts with temperature after a trim at 27 C (-1.3 LSB at
+       slow_cold, +2.1 LSB at fast_hot).
+     - high
+     - A PTAT share in the T/H tails, or IL that tracks the T/H gain, after
+       the drift's other cause is found.
+     - fs_error (trim bench).
+   * - R-6
+     - Vce over 1.5 V at slow_cold: the bias cell's VCAS follower XFA
+       (1.5006 V) and the bottom ladder follower at TRIM = 15 (1.539 V).
+     - high
+     - Lower collector rails where an emitter can fall that far.
+     - vce_max, vce_max_trim15 (stress bench).
+   * - R-7
+     - The comparator's clocked decision is not in CI.
+     - medium
+     - Register benches/comparator_tran.sp with a row on resolving 0.1 LSB
+       within the half period at every corner.
+     - Not registered yet (issue of the corners).
+   * - R-8
+     - The test path reads a word that changes under TCK.
+     - high
+     - A capture block with a holding register loaded once a TCK period.
+     - Not built yet (signoff/pending, test_logic).
+   * - R-9
+     - The review lines were split over two folders, with no severity.
+     - low
+     - One folder, doc/, and this one table.
+     - This page.
+   * - R-10
+     - Files began with summaries of ports, levels and currents.
+     - low
+     - Each file is brought to the house style when it is next touched.
+     - Reading of the files touched.
+   * - R-11
+     - Ladder contacts and rails must carry their current (rsil 0.3 mA a
+       contact, Metal1 1 mA/um).
+     - medium
+     - At least 3 contacts a fine head, coarse heads sized at TRIM = 15 and
+       0 C, the follower rail on Metal2 or above.
+     - The ladder layout and its DRC (not drawn yet, signoff/pending).
+   * - R-12
+     - Stage time constants that each meet the budget can still leave the
+       gain loss.
+     - high
+     - Budget the error at the latch edge, all causes together: at most 3 mV
+       for the worst sample at slow_cold.
+     - project row hold_to_latch (step bench).
+   * - R-13
+     - The coarse budget and the rsil contacts do not fit the ladder as
+       sized.
+     - medium
+     - Coarse Elmore at most 45 ps, coarse arrays with their own current if
+       needed, 3 contacts a fine head.
+     - ladder_settle, the ladder layout (not drawn yet).
+   * - R-14
+     - Test-mode entry counts a word never loaded, and cml2cmos feeds
+       mid-rail levels to the logic in mission mode.
+     - high
+     - A valid bit set by the first load, cml2cmos off and held low with
+       TEST_EN low.
+     - Not built yet (signoff/pending, test_logic).
+   * - R-15
+     - The full-scale budget leaves no room for the trim's own reading.
+     - medium
+     - 0.1 LSB for the tester's reading and step error, 0.13 LSB for drift.
+       The datasheet states the ramp accuracy.
+     - fs_error, the datasheet (not written yet).
+   * - R-16
+     - The simulation budget does not fit 30 minutes on 8 cores.
+     - medium
+     - At most 240 core-minutes: slow-and-hot repeats with one sample,
+       TRIM = 15 in the stress deck, trim from the DC threshold sweep.
+     - README, section Run time.

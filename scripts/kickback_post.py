@@ -9,8 +9,9 @@ Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
                    stopped high, is the DC value of each
 The latch edge n is the CLK pin's rising edge, 50 % at
 tfall0 + (n + 1/2)/fclk + tedge/2; edges nwarm .. nwarm+ncount-1 are counted,
-each read tafter later. Prints tap_error_mv (worst pair) and tap_error_se_mv
-(worst single tap), each the largest magnitude of (value - DC value).
+each read tafter later. Prints tap_error_mv (worst single tap, the locked
+row's figure) and tap_error_pair_mv (worst pair, for the record), each the
+largest magnitude of (value - DC value).
 """
 import sys
 from pathlib import Path
@@ -24,6 +25,7 @@ PARAMS = ("fclk", "tfall0", "tedge", "nwarm", "ncount", "tafter")
 N_PAIRS = 31
 N_TAPS = 66
 DC_BEFORE = 1e-9
+TAP_NAMES = [f"{side}{k}" for k in range(33) for side in "AB"]
 
 
 def read_times(p):
@@ -51,14 +53,16 @@ def measure(folder):
     if times[0] <= p["tfall0"] or times[-1] > t[-1]:
         raise m.MeasureError("the record ends before the last counted latch edge")
     pair, (k, _) = worst_deviation(t, waves[:N_PAIRS], dc[:N_PAIRS], times)
-    single, _ = worst_deviation(t, waves[N_PAIRS:], dc[N_PAIRS:], times)
-    return {"tap_error_mv": pair * 1e3, "tap_error_se_mv": single * 1e3, "worst_comparator": k + 1}
+    single, (j, _) = worst_deviation(t, waves[N_PAIRS:], dc[N_PAIRS:], times)
+    return {"tap_error_mv": single * 1e3, "tap_error_pair_mv": pair * 1e3,
+            "worst_tap": TAP_NAMES[j], "worst_comparator": k + 1}
 
 
 def report(r):
+    print(f"worst tap: {r['worst_tap']}")
     print(f"worst pair: comparator {r['worst_comparator']}")
     print(f"tap_error_mv = {r['tap_error_mv']:.4f}")
-    print(f"tap_error_se_mv = {r['tap_error_se_mv']:.4f}")
+    print(f"tap_error_pair_mv = {r['tap_error_pair_mv']:.4f}")
     return 0
 
 

@@ -36,33 +36,44 @@ def write_run(folder, bumps):
 
 def test_known_bump_read_at_100_ps(tmp_path):
     # a 10 mV step decaying with 20 ps, starting at the edge: exp(-5) * 10 mV at 100 ps
-    write_run(tmp_path, {(4, 4): (0.010, 0.0)})
+    write_run(tmp_path, {(kp.N_PAIRS + 9, 4): (0.010, 0.0)})
     r = kp.measure(tmp_path)
     assert r["tap_error_mv"] == pytest.approx(10 * np.exp(-5), rel=0.02)
-    assert r["worst_comparator"] == 5
+    assert r["worst_tap"] == "B4"
 
 
-def test_worst_is_picked_in_both_orders(tmp_path):
+def test_worst_tap_is_picked_in_both_orders(tmp_path):
+    a_side, b_side = kp.N_PAIRS + 4, kp.N_PAIRS + 41
+    write_run(tmp_path, {(a_side, 3): (0.004, 90e-12), (b_side, 5): (-0.006, 90e-12)})
+    a = kp.measure(tmp_path)
+    write_run(tmp_path, {(a_side, 3): (-0.006, 90e-12), (b_side, 5): (0.004, 90e-12)})
+    b = kp.measure(tmp_path)
+    assert a["tap_error_mv"] == pytest.approx(b["tap_error_mv"], rel=1e-6)
+    assert a["worst_tap"] == "B20" and b["worst_tap"] == "A2"
+    assert a["tap_error_mv"] == pytest.approx(6 * np.exp(-0.5), rel=0.02)
+
+
+def test_worst_pair_is_picked_in_both_orders(tmp_path):
     write_run(tmp_path, {(2, 3): (0.004, 90e-12), (20, 5): (-0.006, 90e-12)})
     a = kp.measure(tmp_path)
     write_run(tmp_path, {(2, 3): (-0.006, 90e-12), (20, 5): (0.004, 90e-12)})
     b = kp.measure(tmp_path)
-    assert a["tap_error_mv"] == pytest.approx(b["tap_error_mv"], rel=1e-6)
+    assert a["tap_error_pair_mv"] == pytest.approx(b["tap_error_pair_mv"], rel=1e-6)
     assert a["worst_comparator"] == 21 and b["worst_comparator"] == 3
-    assert a["tap_error_mv"] == pytest.approx(6 * np.exp(-0.5), rel=0.02)
+    assert a["tap_error_pair_mv"] == pytest.approx(6 * np.exp(-0.5), rel=0.02)
 
 
 def test_uncounted_edges_are_not_read(tmp_path):
     # a bump at warm-up edge 1 has decayed before the first counted read
-    write_run(tmp_path, {(0, 1): (0.05, 90e-12)})
+    write_run(tmp_path, {(kp.N_PAIRS, 1): (0.05, 90e-12)})
     assert kp.measure(tmp_path)["tap_error_mv"] < 0.01
 
 
-def test_single_tap_figure_is_separate(tmp_path):
-    write_run(tmp_path, {(kp.N_PAIRS + 3, 4): (0.02, 95e-12)})
+def test_pair_figure_is_separate(tmp_path):
+    write_run(tmp_path, {(3, 4): (0.02, 95e-12)})
     r = kp.measure(tmp_path)
     assert r["tap_error_mv"] < 0.01
-    assert r["tap_error_se_mv"] == pytest.approx(20 * np.exp(-0.25), rel=0.02)
+    assert r["tap_error_pair_mv"] == pytest.approx(20 * np.exp(-0.25), rel=0.02)
 
 
 def test_record_must_hold_the_stopped_clock_reading(tmp_path):
