@@ -77,9 +77,12 @@ Rckn CKNS CLKN 50
 
 * ---- time-step limits
 * 100 ps through the ramps, so that the static transfer is sampled every
-* 6 mV; 10 ps while clocked, 2.5 ps off the clock's 5 ps grid of breakpoints
-Vtickr TICKR 0 pulse(0 1m {tr0} 50p 50p 0 100p {(tr4 + 1n - tr0)/100p})
-Rtickr TICKR 0 1k
+* 6 mV; 10 ps while clocked, 2.5 ps off the clock's 5 ps grid of breakpoints.
+* A pulse with zero width sets no breakpoints in ngspice 45: hence 10p.
+Vtup TICKU 0 pulse(0 1m {tr0} 45p 45p 10p 100p {tramp/100p})
+Rtup TICKU 0 1k
+Vtdn TICKD 0 pulse(0 1m {tr2} 45p 45p 10p 100p {tramp/100p})
+Rtdn TICKD 0 1k
 Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 10p 10p 0 20p)
 Rtick TICK 0 1k
 

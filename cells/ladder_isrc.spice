@@ -113,14 +113,22 @@ XNGM xn  ng   GND GND sg13_hv_nmos w=30u l=2u ng=6 as=10.2p ad=10.2p ps=61u pd=6
 XNGC ng  vcn2 xn  GND sg13_hv_nmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=121u pd=121u
 * each sink: hv main 240u/2u and hv cascode 480u/2u, its own instances
 * CBA and CBB carry 2*IL (x16 of NG): the coarse arrays are 8 x 2R at 2*IL
+* The output cascodes are short (l=0.5u) because their drains are ladder
+* nodes: 960u/2u put 0.47 pF on each coarse bottom and slowed the whole
+* coarse array (tau about 145 ps, the bottom tap 180 ps). They take their
+* gates from VCN3, a copy of VCN2 made with a short diode at the same
+* density, so every main still sits at Vds ~0.4 V like NG's.
+XMV3 vcn3 ILREF VCC VCC sg13_hv_pmos w=60u l=2u ng=60 as=20.4p ad=20.4p ps=240u pd=240u
+XNV3 vcn3 vcn3 nvz GND sg13_hv_nmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=31u pd=31u
+XRV3 nvz GND GND rppd w=1u l=24.9u
 XNMa  xa  ng   GND GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
-XNCa  CBA vcn2 xa  GND sg13_hv_nmos w=960u l=2u ng=192 as=326p ad=326p ps=1924u pd=1924u
+XNCa  CBA vcn3 xa  GND sg13_hv_nmos w=240u l=0.5u ng=48 as=82p ad=82p ps=482u pd=482u
 XNMb  xb  ng   GND GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
-XNCb  CBB vcn2 xb  GND sg13_hv_nmos w=960u l=2u ng=192 as=326p ad=326p ps=1924u pd=1924u
+XNCb  CBB vcn3 xb  GND sg13_hv_nmos w=240u l=0.5u ng=48 as=82p ad=82p ps=482u pd=482u
 XNMc  xc  ng   GND GND sg13_hv_nmos w=240u l=2u ng=48 as=82p ad=82p ps=482u pd=482u
-XNCc  A32 vcn2 xc  GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
+XNCc  A32 vcn3 xc  GND sg13_hv_nmos w=120u l=0.5u ng=24 as=41p ad=41p ps=241u pd=241u
 XNMd  xd  ng   GND GND sg13_hv_nmos w=240u l=2u ng=48 as=82p ad=82p ps=482u pd=482u
-XNCd  B32 vcn2 xd  GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
+XNCd  B32 vcn3 xd  GND sg13_hv_nmos w=120u l=0.5u ng=24 as=41p ad=41p ps=241u pd=241u
 
 * estimated wire loads on the long output nets
 XW1 CBA GND cparasitic c=20f

@@ -32,10 +32,11 @@ XMT1B E1B VBNH GND GND sg13_hv_nmos w=200u l=0.5u ng=40 as=30p ad=30p ps=240u pd
 XQ2A VCC C1A HA GND npn13G2 Nx=4
 * Nx=4 at 2.5 mA: re about 10 ohm, tau with Ch about 2 ps in track
 XQ2B VCC C1B HB GND npn13G2 Nx=4
-XCHA HA GND cap_cmim w=10u l=10u
-* Ch about 150 fF (cmim): kT/C 0.24 mV differential, droop from the output
-* pair's base current about 1 mV over a 250 ps hold
-XCHB HB GND cap_cmim w=10u l=10u
+XCHA HA GND cap_cmim w=20u l=20u
+* Ch about 600 fF (cmim): the output pair's signal base current droops the
+* held difference by about 1 % over the 215 ps from sampling to latch
+* (3 % with 150 fF, step bench); track bandwidth stays far above 4 GHz
+XCHB HB GND cap_cmim w=20u l=20u
 * ---- switch pairs: Isw = 2.5 mA; Rc*Isw = 0.375 V >= swing + 0.1 V (thesis 2.47)
 XQSTA HA THP ESA GND npn13G2 Nx=4
 XQSHA XCA THN ESA GND npn13G2 Nx=4
@@ -53,22 +54,23 @@ XMVBC VBC VBNH GND GND sg13_hv_nmos w=50u l=0.5u ng=10 as=7.5p ad=7.5p ps=60u pd
 * 5 hv units: node at 1.9 V
 XCVBC VBC GND cap_cmim w=20u l=20u
 * 0.6 pF holds VBC against the switched base current
-* ---- output amplifier: 4 mA a side, RL*I = 0.3 V, gain 2RL/(RE2+2re) = 1;
-* RL = 75 ohm drives the coarse array's 0.5 pF with tau about 40 ps
-XQ3A K3A HA E3A GND npn13G2 Nx=6
-* Nx=6 at 4 mA: 0.67 mA an emitter
-XQ3B K3B HB E3B GND npn13G2 Nx=6
-XRE2 E3A E3B GND rppd w=4u l=1.84u
-* RE2 = 137 ohm: 2*RL less 2re (13 ohm at 4 mA)
-XMT3A E3A VBN GND GND sg13_lv_nmos w=400u l=0.5u ng=80 as=60p ad=60p ps=480u pd=480u
-* 40 lv units = 4 mA; E3 sits near 0.35-0.6 V
-XMT3B E3B VBN GND GND sg13_lv_nmos w=400u l=0.5u ng=80 as=60p ad=60p ps=480u pd=480u
-XQ4A LA VCAS K3A GND npn13G2 Nx=6
+* ---- output amplifier: 6.5 mA a side, RL*I = 0.325 V, gain 2RL/(RE2+2re) = 1;
+* RL = 50 ohm drives the coarse array's 0.45 pF with tau about 23 ps
+XQ3A K3A HA E3A GND npn13G2 Nx=8
+* Nx=8 at 6.5 mA: 0.8 mA an emitter
+XQ3B K3B HB E3B GND npn13G2 Nx=8
+XRE2 E3A E3B GND rppd w=6.05u l=1.84u
+* RE2 = 90.6 ohm: 2*RL less 2re (8 ohm at 6.5 mA), less 1.4 % for the
+* ladder and preamp path, whose static gain at typ is then 1.00
+XMT3A E3A VBN GND GND sg13_lv_nmos w=650u l=0.5u ng=130 as=97.5p ad=97.5p ps=780u pd=780u
+* 65 lv units = 6.5 mA; E3 sits near 0.3-0.6 V
+XMT3B E3B VBN GND GND sg13_lv_nmos w=650u l=0.5u ng=130 as=97.5p ad=97.5p ps=780u pd=780u
+XQ4A LA VCAS K3A GND npn13G2 Nx=8
 * common-base cascode: keeps Q3's Vce near 1 V and isolates H from the ladder
-XQ4B LB VCAS K3B GND npn13G2 Nx=6
-XRLA VCC LA GND rppd w=8u l=2.04u
-* RL = 75 ohm: 0.3 V at the pair's 4 mA, 0.075 V more at the coarse 2*IL
-XRLB VCC LB GND rppd w=8u l=2.04u
+XQ4B LB VCAS K3B GND npn13G2 Nx=8
+XRLA VCC LA GND rppd w=12u l=2.04u
+* RL = 50 ohm: 0.325 V at the pair's 6.5 mA, 0.05 V more at the coarse 2*IL
+XRLB VCC LB GND rppd w=12u l=2.04u
 * ---- estimated wire loads
 XWHA HA GND cparasitic c=10f
 XWHB HB GND cparasitic c=10f

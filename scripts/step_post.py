@@ -32,7 +32,7 @@ PARAMS = ("fclk", "tfall0", "tedge", "tap", "nwarm", "ncount", "vstep", "vramp",
 N_COMP = 31
 WINDOW = 2 * m.LSB_V
 RAMP_GUARD = 0.02
-SAT_MARGIN = 0.05
+SAT_SLOPE = 0.05
 LATCH_SEARCH = (-20e-12, 150e-12)
 STAGES = ("h", "hcm", "l", "lcm", "c2", "c4", "c6", "c8", "f0", "f32")
 STAGE_TIMES = (30e-12, 120e-12, 200e-12, 245e-12)
@@ -59,13 +59,19 @@ class Transfer:
         slope = np.polyfit(v, y, 1)[0]
         if slope == 0:
             raise m.MeasureError("an output does not move with the input on the ramp")
-        ys = y * np.sign(slope)
-        span = ys.max() - ys.min()
-        lo, hi = ys.min() + SAT_MARGIN * span, ys.max() - SAT_MARGIN * span
-        core = (ys >= lo) & (ys <= hi)
-        ys = np.maximum.accumulate(ys[core])
+        ys = np.maximum.accumulate(y * np.sign(slope))
         uniq = np.concatenate([[True], np.diff(ys) > 0])
-        return ys[uniq], v[core][uniq], slope, lo, hi
+        v, ys = v[uniq], ys[uniq]
+        # keep the stretch around the steepest point whose slope stays above
+        # SAT_SLOPE of the steepest: a saturated preamp is not inverted
+        local = np.diff(ys) / np.diff(v)
+        i0 = i1 = int(np.argmax(local))
+        while i0 > 0 and local[i0 - 1] >= SAT_SLOPE * local.max():
+            i0 -= 1
+        while i1 < len(local) - 1 and local[i1 + 1] >= SAT_SLOPE * local.max():
+            i1 += 1
+        ys, v = ys[i0:i1 + 2], v[i0:i1 + 2]
+        return ys, v, slope, ys[0], ys[-1]
 
     def input_of(self, y):
         """Input giving output y on the average of the two ramps, and whether
