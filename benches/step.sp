@@ -20,7 +20,9 @@ SALFA step: hold-to-latch error of T/H, ladder and preamps, alternating full-sca
 * (CLK-pin falling edge at 50 %, plus the typical aperture delay tap). The
 * worst magnitude over samples and comparators is printed in mV. The latch
 * edge of a comparator is the rising zero crossing of its own clock pair
-* (CKAP-CKAN for comparators 1-16, CKBP-CKBN for 17-31).
+* (CKAP-CKAN for comparators 1-16, CKBP-CKBN for 17-31). The first nwarm
+* samples are not counted: after 0.5 us with the clock stopped, bias lines and
+* device temperatures take a few nanoseconds to reach the clocked state.
 *
 * The static transfer carries the path's DC gain in track. The figure
 * therefore holds what happens between the sampling instant and the latch
@@ -33,7 +35,7 @@ SALFA step: hold-to-latch error of T/H, ladder and preamps, alternating full-sca
 .param tpu    = 500n
 .param tfall0 = {tpu + 0.5/fclk}
 .param tap    = 34.37p
-.param nwarm  = 4
+.param nwarm  = 8
 .param ncount = 6
 .param vstep  = 0.18
 .param vramp  = 0.24
@@ -78,12 +80,12 @@ Rckn CKNS CLKN 50
 * ---- time-step limits
 * 100 ps through the ramps, so that the static transfer is sampled every
 * 6 mV; 10 ps while clocked, 2.5 ps off the clock's 5 ps grid of breakpoints.
-* A pulse with zero width sets no breakpoints in ngspice 45: hence 10p.
+* A pulse of zero width sets no breakpoints in ngspice 45, so each has 1-10 ps.
 Vtup TICKU 0 pulse(0 1m {tr0} 45p 45p 10p 100p {tramp/100p})
 Rtup TICKU 0 1k
 Vtdn TICKD 0 pulse(0 1m {tr2} 45p 45p 10p 100p {tramp/100p})
 Rtdn TICKD 0 1k
-Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 10p 10p 0 20p)
+Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 9p 9p 1p 20p)
 Rtick TICK 0 1k
 
 * ---- macro front end
