@@ -25,8 +25,9 @@
 * mismatch).
 *
 * Currents (typ, code 8): ILREF 125 uA (the bias cell's sink), NREF 125 uA,
-* VCG bias 31 uA, VCN2 bias 63 uA, VCP bias 20 uA, sum through PG 126 uA, trim
-* dump 14 uA, NG branch 63 uA, A0/B0 sources 2 x 504 uA: about 1.57 mA from VCC
+* VCG bias 31 uA, VCN2 and VCN3 bias 63 uA each, VCP bias 20 uA, sum through
+* PG 126 uA, trim dump 14 uA, NG branch 63 uA, A0/B0 sources 2 x 504 uA: about
+* 1.65 mA from VCC
 * (1.0 mA of it the A0/B0 ladder current), plus the four sinks (4 x IL, drawn
 * from the ladder).
 

@@ -30,7 +30,7 @@ XMT1A E1A VBNH GND GND sg13_hv_nmos w=200u l=0.5u ng=40 as=30p ad=30p ps=240u pd
 XMT1B E1B VBNH GND GND sg13_hv_nmos w=200u l=0.5u ng=40 as=30p ad=30p ps=240u pd=240u
 * ---- switched emitter followers and hold capacitors
 XQ2A VCC C1A HA GND npn13G2 Nx=4
-* Nx=4 at 2.5 mA: re about 10 ohm, tau with Ch about 2 ps in track
+* Nx=4 at 2.5 mA: re about 10 ohm, tau with Ch about 6 ps in track
 XQ2B VCC C1B HB GND npn13G2 Nx=4
 XCHA HA GND cap_cmim w=20u l=20u
 * Ch about 600 fF (cmim): the output pair's signal base current droops the
