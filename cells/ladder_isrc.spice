@@ -117,10 +117,12 @@ XNGC ng  vcn2 xn  GND sg13_hv_nmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=121u pd
 * The output cascodes are short (l=0.5u) because their drains are ladder
 * nodes: 960u/2u put 0.47 pF on each coarse bottom and slowed the whole
 * coarse array (tau about 145 ps, the bottom tap 180 ps). They take their
-* gates from VCN3, a copy of VCN2 made with a short diode at the same
-* density, so every main still sits at Vds ~0.4 V like NG's.
+* gates from VCN3, a copy of VCN2 made with a short diode, so every main
+* still sits near NG's Vds. The diode is 18u rather than the 15u of equal
+* density: the cascodes see more Vds than the diode (DIBL), and 18u gives the
+* best match of the six outputs over the corners (isrc bench, 0.12-0.16 %).
 XMV3 vcn3 ILREF VCC VCC sg13_hv_pmos w=60u l=2u ng=60 as=20.4p ad=20.4p ps=240u pd=240u
-XNV3 vcn3 vcn3 nvz GND sg13_hv_nmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=31u pd=31u
+XNV3 vcn3 vcn3 nvz GND sg13_hv_nmos w=18u l=0.5u ng=3 as=6.1p ad=6.1p ps=37u pd=37u
 XRV3 nvz GND GND rppd w=1u l=24.9u
 XNMa  xa  ng   GND GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
 XNCa  CBA vcn3 xa  GND sg13_hv_nmos w=240u l=0.5u ng=48 as=82p ad=82p ps=482u pd=482u
