@@ -25,8 +25,9 @@
 * mismatch).
 *
 * Currents (typ, code 8): ILREF 125 uA (the bias cell's sink), NREF 125 uA,
-* VCG bias 31 uA, VCN2 bias 63 uA, VCP bias 20 uA, sum through PG 126 uA, trim
-* dump 14 uA, NG branch 63 uA, A0/B0 sources 2 x 504 uA: about 1.57 mA from VCC
+* VCG bias 31 uA, VCN2 and VCN3 bias 63 uA each, VCP bias 20 uA, sum through
+* PG 126 uA, trim dump 14 uA, NG branch 63 uA, A0/B0 sources 2 x 504 uA: about
+* 1.65 mA from VCC
 * (1.0 mA of it the A0/B0 ladder current), plus the four sinks (4 x IL, drawn
 * from the ladder).
 
@@ -113,14 +114,24 @@ XNGM xn  ng   GND GND sg13_hv_nmos w=30u l=2u ng=6 as=10.2p ad=10.2p ps=61u pd=6
 XNGC ng  vcn2 xn  GND sg13_hv_nmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=121u pd=121u
 * each sink: hv main 240u/2u and hv cascode 480u/2u, its own instances
 * CBA and CBB carry 2*IL (x16 of NG): the coarse arrays are 8 x 2R at 2*IL
+* The output cascodes are short (l=0.5u) because their drains are ladder
+* nodes: 960u/2u put 0.47 pF on each coarse bottom and slowed the whole
+* coarse array (tau about 145 ps, the bottom tap 180 ps). They take their
+* gates from VCN3, a copy of VCN2 made with a short diode, so every main
+* still sits near NG's Vds. The diode is 18u rather than the 15u of equal
+* density: the cascodes see more Vds than the diode (DIBL), and 18u gives the
+* best match of the six outputs over the corners (isrc bench, 0.12-0.16 %).
+XMV3 vcn3 ILREF VCC VCC sg13_hv_pmos w=60u l=2u ng=60 as=20.4p ad=20.4p ps=240u pd=240u
+XNV3 vcn3 vcn3 nvz GND sg13_hv_nmos w=18u l=0.5u ng=3 as=6.1p ad=6.1p ps=37u pd=37u
+XRV3 nvz GND GND rppd w=1u l=24.9u
 XNMa  xa  ng   GND GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
-XNCa  CBA vcn2 xa  GND sg13_hv_nmos w=960u l=2u ng=192 as=326p ad=326p ps=1924u pd=1924u
+XNCa  CBA vcn3 xa  GND sg13_hv_nmos w=240u l=0.5u ng=48 as=82p ad=82p ps=482u pd=482u
 XNMb  xb  ng   GND GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
-XNCb  CBB vcn2 xb  GND sg13_hv_nmos w=960u l=2u ng=192 as=326p ad=326p ps=1924u pd=1924u
+XNCb  CBB vcn3 xb  GND sg13_hv_nmos w=240u l=0.5u ng=48 as=82p ad=82p ps=482u pd=482u
 XNMc  xc  ng   GND GND sg13_hv_nmos w=240u l=2u ng=48 as=82p ad=82p ps=482u pd=482u
-XNCc  A32 vcn2 xc  GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
+XNCc  A32 vcn3 xc  GND sg13_hv_nmos w=120u l=0.5u ng=24 as=41p ad=41p ps=241u pd=241u
 XNMd  xd  ng   GND GND sg13_hv_nmos w=240u l=2u ng=48 as=82p ad=82p ps=482u pd=482u
-XNCd  B32 vcn2 xd  GND sg13_hv_nmos w=480u l=2u ng=96 as=163p ad=163p ps=962u pd=962u
+XNCd  B32 vcn3 xd  GND sg13_hv_nmos w=120u l=0.5u ng=24 as=41p ad=41p ps=241u pd=241u
 
 * estimated wire loads on the long output nets
 XW1 CBA GND cparasitic c=20f
