@@ -26,6 +26,34 @@ found by hand analysis of the levels before simulation.
   overrange. Fix: follower collectors on VCF = VCC-0.22 V through a 16.7 ohm
   rppd shared by the 18 followers.
 
+- **Converter gain 0.82 near Nyquist, 44 code errors at typ** (adc bench,
+  typ; step bench, typ and slow_cold, hold_error_mv 31.4 and 37.1 mV).
+  Stage by stage on the step bench (fraction of the input at the latch
+  edge, typ): hold nodes 0.989, LA-LB 0.917, coarse tap 4 0.842, coarse
+  bottom CBA 0.775, fine ends A0 and A32 0.897 and 0.760. Cause, from an ac
+  analysis at typ with the clock stopped in track: the coarse taps CA1 to
+  CA7 carry 41 to 43 fF each, as estimated, but the coarse bottom CBA
+  carried 528 fF, mostly the drain of the 960u/2u hv cascode in
+  ladder_isrc that sinks the coarse current. The whole 0.78 pF below LA was
+  charged through RL = 75 ohm (LA 49 ps, CA4 124 ps and CBA 184 ps behind
+  the hold node), which looked like a 145 ps pole with 220 fF a tap. The
+  hold capacitor of 150 fF drooped 3 % in 215 ps under the output pair's
+  signal base current. Fix: short output cascodes in ladder_isrc (l=0.5u,
+  same W/L, CBA now 180-190 fF), Ch 600 fF, output pair at 6.5 mA a side
+  with RL = 50 ohm and RE2 = 90.6 ohm (static path gain 1.00 at typ).
+  Result: hold_error_mv 2.84 (typ), 2.91 (slow_cold), 1.59 mV (fast_hot),
+  and 0 code errors at typ (adc bench).
+- **isrc output match 0.29 %** (isrc bench, typ) with the short cascodes on
+  the old gate line VCN2. Cause: the short cascodes' Vgs moved the mains'
+  Vds away from the diode's. Fix: a gate line VCN3 of its own from a short
+  18u diode, match 0.12 to 0.16 %. IL at code 8 stays 0.3 to 1 % high, a
+  full-scale offset that the trim removes.
+- **Two common-mode fixes for the return to track made the taps worse**
+  (kickback bench, typ). Cross-coupled capacitors E3A to LB and E3B to LA
+  cut LA's common-mode swing from 64 to 52 mV but raised the tap error from
+  6.19 to 6.69 mV. Capacitors from THP to HA and HB cut it to 36 mV but
+  raised the tap error to 7.54 mV. Neither was kept.
+
 ## Operating point and start
 
 - **The whole macro's operating point failed** (tha bench, typ: "Transient op
