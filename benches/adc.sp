@@ -29,7 +29,8 @@ SALFA adc: whole converter, 64-sample coherent sine at 31/64 fs, -1 dBFS
 .param tfirst = {tfall0 + nwarm/fclk + tedge/2}
 .param fin = {31/64*fclk}
 .param amp = 0.17825
-.param tsin = {tpu - 2n}
+.param ttick = {tfall0 - 2n + 2.5p}
+.param tsin = {ttick}
 .param phdeg = {-360*fin*(tfirst + tap - tsin)}
 .param tstop = {tfirst + (nsamp + 3)/fclk}
 .include $ROOT/cells/salfa_adc.spice
@@ -45,9 +46,10 @@ Rt3 T3S TRIM3 200
 Rt2 TRIM2 0 200
 Rt1 TRIM1 0 200
 Rt0 TRIM0 0 200
-* input: CM VCC-0.45 V (ramping with VCC), sine at the source from tsin, 2 ns
-* before the clock starts (with the sine running through the power-up, runs
-* stopped 24 ns in with "timestep too small": docs/failures.md); 50 ohm a side
+* input: CM VCC-0.45 V (ramping with VCC), 50 ohm a side, sine at the source
+* from tsin, 2 ns before the clock starts. A sine source sets no breakpoint at
+* its delay, so it starts on Vtick's: begun inside a 1 ns step, it moved the
+* input 0.25 V in one step and the run stopped (docs/failures.md).
 Vicm ICM 0 pwl(0 0 10n {vdd-0.45})
 Vip VIPS ICM dc 0 sin(0 {amp/2} {fin} {tsin} 0 {phdeg})
 Vin VINS ICM dc 0 sin(0 {-amp/2} {fin} {tsin} 0 {phdeg})
@@ -57,11 +59,20 @@ Rin VINS VINN 50
 Vckm CKM 0 pwl(0 0 10n {vdd-0.3})
 Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
 Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
-* time-step limit of 10 ps while clocked: a breakpoint source on a dummy node
-* (the power-up before it runs with steps up to 1 ns), 2.5 ps off the clock's
-* 5 ps grid of breakpoints, so that no two breakpoints nearly coincide
-Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 10p 10p 0 20p)
+* breakpoint at the input's start, 2.5 ps off the clock's 5 ps grid so that no
+* two breakpoints nearly coincide. A pulse of zero width sets breakpoints for its
+* first period only: the steps while clocked follow the clock edges and the
+* truncation error.
+Vtick TICK 0 pulse(0 1m {ttick} 10p 10p 0 20p)
 Rtick TICK 0 1k
+* breakpoints every 0.5 ns for the first 100 ns, while the bias currents and
+* the latch clocks come up: ngspice restarts with a short step after each one,
+* so every latch regenerates from its balanced start as its loop gain passes 1.
+* With 1 ns steps a latch was held at its balance point and the step that let
+* it go met a singular Newton matrix (docs/failures.md). 50 ps off the supply
+* ramp's corner at 10 ns.
+Vpu PU 0 pulse(0 1m 50p 0.5n 0.5n 0.5n 2n 50)
+Rpu PU 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3

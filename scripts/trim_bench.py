@@ -146,6 +146,10 @@ Rin NN1 VINN 50
 * clock stopped high (the T/H tracks), CML around VCC-0.3 V
 Vckp CLKP 0 pwl(0 0 10n {vdd - 0.2:g})
 Vckn CLKN 0 pwl(0 0 10n {vdd - 0.4:g})
+* breakpoints every 0.5 ns while the bias currents and the latch clocks come up,
+* so that every latch regenerates from its balanced start (benches/adc.sp)
+Vpu PU 0 pulse(0 1m 50p 0.5n 0.5n 0.5n 2n 50)
+Rpu PU 0 1k
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 + DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 salfa_adc
 .options method=gear reltol=1e-4 klu
