@@ -132,10 +132,8 @@ CB31 B31 0 40f
 .csparam c_tstop = {tstop}
 .control
 * the operating point by ngspice's pseudo-transient alone: plain Newton, gmin
-* and source stepping failed on the whole bias and T/H (docs/failures.md).
-* Steps of 0.1 ns: with 2 ns steps its Newton iterates drove an npn13G2
-* thermal node in the clock buffer below 0 K at fast_hot, and the NaN ended it.
-optran 0 0 0 0.1n 1u 0
+* and source stepping failed on the whole bias and T/H (docs/failures.md)
+optran 0 0 0 2n 2u 0
 * the run's parameters, written before any analysis (no scale vector)
 wrdata tha_params.txt c_fclk c_tfirst c_thold c_nsamp c_amp
 * ---- small-signal bandwidth in track
