@@ -89,12 +89,14 @@ Cdn3 DN3 0 50f
 Cdp4 DP4 0 50f
 Cdn4 DN4 0 50f
 
-* reltol 2e-4: at 1e-3 the run stopped ("timestep too small") near the end of
-* the power-up; 1e-4 and 2e-4 each stopped some runs and not others, and 2e-4
-* passed the nominal typical run (docs/failures.md)
+* reltol 1e-4: a run stops when the Newton iterates of one step diverge,
+* because an npn13G2 thermal node driven below 0 K returns NaN and ngspice
+* retries from that iterate. The tighter tolerance keeps the steps short while
+* the latches regenerate; with 2e-4 the slow_cold run and fast_hot sample 1
+* still stopped in the clocked stretch (docs/failures.md).
 * KLU: the whole macro's matrix (about 24,000 equations) factors several times
 * faster than with the default sparse solver
-.options method=gear reltol=2e-4 klu
+.options method=gear reltol=1e-4 klu
 .save v(DP0) v(DN0) v(DP1) v(DN1) v(DP2) v(DN2) v(DP3) v(DN3) v(DP4) v(DN4) i(Vcc) i(Vdl)
 .csparam c_fclk = {fclk}
 .csparam c_tfirst = {tfirst}
