@@ -49,7 +49,7 @@ Rt0 TRIM0 0 200
 * input: CM VCC-0.45 V (ramping with VCC), 50 ohm a side, sine at the source
 * from tsin, 2 ns before the clock starts. A sine source sets no breakpoint at
 * its delay, so it starts on Vtick's: begun inside a 1 ns step, it moved the
-* input 0.25 V in one step and the run stopped (docs/failures.md).
+* input 0.25 V in one step and the run stopped (doc/failures.md).
 Vicm ICM 0 pwl(0 0 10n {vdd-0.45})
 Vip VIPS ICM dc 0 sin(0 {amp/2} {fin} {tsin} 0 {phdeg})
 Vin VINS ICM dc 0 sin(0 {-amp/2} {fin} {tsin} 0 {phdeg})
@@ -69,7 +69,7 @@ Rtick TICK 0 1k
 * the latch clocks come up: ngspice restarts with a short step after each one,
 * so every latch regenerates from its balanced start as its loop gain passes 1.
 * With 1 ns steps a latch was held at its balance point and the step that let
-* it go met a singular Newton matrix (docs/failures.md). 50 ps off the supply
+* it go met a singular Newton matrix (doc/failures.md). 50 ps off the supply
 * ramp's corner at 10 ns.
 Vpu PU 0 pulse(0 1m 50p 0.5n 0.5n 0.5n 2n 50)
 Rpu PU 0 1k
@@ -93,7 +93,7 @@ Cdn4 DN4 0 50f
 * because an npn13G2 thermal node driven below 0 K returns NaN and ngspice
 * retries from that iterate. The tighter tolerance keeps the steps short while
 * the latches regenerate; with 2e-4 the slow_cold run and fast_hot sample 1
-* still stopped in the clocked stretch (docs/failures.md).
+* still stopped in the clocked stretch (doc/failures.md).
 * KLU: the whole macro's matrix (about 24,000 equations) factors several times
 * faster than with the default sparse solver
 .options method=gear reltol=1e-4 klu

@@ -153,7 +153,7 @@ CT31P T31P 0 15f
 CT31N T31N 0 15f
 
 * reltol 1e-4, as in the stress bench: at 1e-3 whole-macro runs stopped
-* ("timestep too small"; docs/failures.md)
+* ("timestep too small"; doc/failures.md)
 * KLU: the whole macro's matrix (about 24,000 equations) factors several times
 * faster than with the default sparse solver
 .options method=gear reltol=1e-4 klu

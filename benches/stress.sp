@@ -67,7 +67,7 @@ Cdp4 DP4 0 50f
 Cdn4 DN4 0 50f
 
 * reltol 1e-4: at 1e-3 the run stopped ("timestep too small") soon after the
-* clock started (docs/failures.md)
+* clock started (doc/failures.md)
 * KLU: the whole macro's matrix (about 24,000 equations) factors several times
 * faster than with the default sparse solver
 .options method=gear reltol=1e-4 klu

@@ -120,7 +120,7 @@ CB30 B30 0 40f
 CB31 B31 0 40f
 
 * bias lines: a hint for the operating point (without it the ac analysis's
-* operating point landed elsewhere: docs/failures.md)
+* operating point landed elsewhere: doc/failures.md)
 .nodeset v(VBN)=0.45 v(VBNH)=0.9 v(VCAS)={vdd-0.35} v(ILREF)={vdd-1.0}
 .options method=gear reltol=1e-3
 .save v(LA) v(LB) v(VINP) v(VINN) v(A16) v(B16)
@@ -132,7 +132,7 @@ CB31 B31 0 40f
 .csparam c_tstop = {tstop}
 .control
 * the operating point by ngspice's pseudo-transient alone: plain Newton, gmin
-* and source stepping failed on the whole bias and T/H (docs/failures.md)
+* and source stepping failed on the whole bias and T/H (doc/failures.md)
 optran 0 0 0 2n 2u 0
 * the run's parameters, written before any analysis (no scale vector)
 wrdata tha_params.txt c_fclk c_tfirst c_thold c_nsamp c_amp

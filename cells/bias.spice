@@ -1,6 +1,6 @@
 * bias: SALFA bias generator (IHP SG13G2), hand-written schematic.
 *
-* .subckt bias VCC GND VREF VBN VBNH VCAS ILREF   (docs/interfaces.md)
+* .subckt bias VCC GND VREF VBN VBNH VCAS ILREF   (doc/interfaces.md)
 *
 * Three op-amp loops, each a 5-transistor OTA (hv nMOS pair, hv pMOS mirror,
 * tail from a plain resistor, never from the loop's own output, so nothing
@@ -130,7 +130,7 @@ XRBL VCAS GND GND rppd w=1u l=41.4u
 * decoupling to VCC: VCAS follows VCC at high frequency and through a supply
 * ramp, holds the bases against kickback. (Tied to GND, VCAS lagged a 10 ns
 * supply ramp and the VCAS follower XFA saw 2.04 V of Vce: stress bench,
-* slow_cold; docs/failures.md)
+* slow_cold; doc/failures.md)
 XCD3 VCC VCAS cap_cmim w=58u l=58u
 XW4 VCAS GND cparasitic c=20f
 .ends bias

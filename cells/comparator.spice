@@ -1,5 +1,5 @@
 * comparator: cascoded npn preamp + master-slave CML latch (one of 31 in SALFA)
-* Ports as docs/interfaces.md:
+* Ports as doc/interfaces.md:
 *   VCC GND supplies; INP INN fine ladder taps (CM about 1.1-1.7 V over corners)
 *   CKP CKN latch clock at L2 (high = VCC-Vbe); master transparent while CK low,
 *   latches on CK rising; slave transparent while CK high.

@@ -1,6 +1,6 @@
 * SALFA top level: 5-bit 2 GS/s flash ADC macro (IHP SG13G2, npn13G2 CML, 2.5 V).
 * Not a listed cell: benches include it with .include $ROOT/cells/salfa_adc.spice.
-* Blocks and their contract: docs/interfaces.md.
+* Blocks and their contract: doc/interfaces.md.
 *
 * Ports (architecture plan, Ports table). The test-mode ports TEST_EN, TCK,
 * TRST_N, TDUMP and TDO belong to the test logic, which is not built yet
@@ -20,7 +20,7 @@ XLAD VCC GND LA LB CBA CBB
 + A17 A18 A19 A20 A21 A22 A23 A24 A25 A26 A27 A28 A29 A30 A31 A32
 + B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16
 + B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 B32 VBNH ladder
-* ---- 31 comparators: comparator k compares A_k with B_(32-k) (docs/interfaces.md)
+* ---- 31 comparators: comparator k compares A_k with B_(32-k) (doc/interfaces.md)
 XC1 VCC GND A1 B31 CKAP CKAN T1P T1N VBN VCAS comparator
 XC2 VCC GND A2 B30 CKAP CKAN T2P T2N VBN VCAS comparator
 XC3 VCC GND A3 B29 CKAP CKAN T3P T3N VBN VCAS comparator

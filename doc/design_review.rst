@@ -43,8 +43,9 @@ says otherwise, and each names its bench and corner.
      - T/H stages at full switching distort (DC drop equal to the swing).
      - high
      - Every T/H stage's DC drop at least twice its per-side swing.
-     - tha bench: THD -58.5 dB (typ) and -59.0 dB (slow_cold) at 968.75 MHz,
-       gain 0.975 and 0.982. fast_hot: see R-4.
+     - tha bench: THD -58.1 dB (typ) and -60.1 dB (slow_cold) at 968.75 MHz,
+       gain 0.984 and 0.992. At fast_hot its operating point fails (R-4,
+       pending).
    * - DR-3
      - The 64-sample ENOB depends on the sampling phase (4.63 to 5.02 for an
        ideal quantiser).
@@ -70,25 +71,28 @@ says otherwise, and each names its bench and corner.
      - medium
      - Tails from VREF over rppd, IL from VREF over rsil. Project rows repeat
        enob, code_errors and ladder_settle at slow_cold with 85 C.
-     - enob_slow_hot, code_errors_slow_hot, ladder_settle_slow_hot (adc and
-       kickback benches).
+     - enob_slow_hot 4.86 bit (met), code_errors_slow_hot 14 and
+       ladder_settle_slow_hot 9.40 mV (pending), adc and kickback benches.
    * - DR-7
      - CI time: an unmeasured whole-converter run may not fit.
      - medium
      - Measure one whole-converter run first, size every bench from measured
        times.
-     - README, section Run time (CPU time of one adc run and of the whole CI).
+     - README, section Run time: an adc run takes about 20 CPU-minutes, the
+       whole signoff run 43 minutes on 8 cores (over budget, see R-16).
    * - DR-8
      - The 3 GS/s hold budget does not fit (190 ps against 167 ps).
      - low
      - A 3 GS/s column in the timing budget. The row is a stretch row.
-     - enob_3gs (adc bench at 3 GS/s, typ), printed, gates nothing.
+     - enob_3gs (adc bench at 3 GS/s, typ): 4.81 bit, printed, gates
+       nothing.
    * - DR-9
      - A static overrange input misses the Vce peak.
      - high
      - Stress bench: supply ramp, then a slow sweep through 2x full scale
        while clocked, Vce of every npn13G2.
-     - vce_max (stress bench at 2.625 V, every corner).
+     - vce_max (stress bench at 2.625 V, every corner): 1.418, 1.5023 and
+       1.372 V, pending at slow_cold (R-6).
    * - DR-10
      - T/H input pair Vce reaches 1.52 V with the input CM at VCC-0.5 V.
      - high
@@ -99,8 +103,9 @@ says otherwise, and each names its bench and corner.
        temperature.
      - high
      - The trim code is found at 27 C and 2.5 V and kept, as the tester does.
-     - fs_error (trim bench, 4 samples a corner): the drift is shown, see R-5
-       and R-15.
+     - fs_error (trim bench, 4 samples a corner): 0.02-0.24 LSB at typ,
+       1.11-1.42 at slow_cold, 2.17-2.47 at fast_hot. The drift is shown
+       (pending, R-5).
    * - S-2
      - Sampling the five Gray bits directly on TCK can read a missing code
        near a toggling pair of words.
@@ -120,8 +125,9 @@ says otherwise, and each names its bench and corner.
      - high
      - A single-pole equivalent of at most 50 ps from the hold node to the
        preamp outputs at slow_cold.
-     - code_errors_tt and code_errors (adc bench), project row hold_to_latch
-       (step bench, every corner).
+     - code_errors_tt 0 at typ (met, adc bench). hold_to_latch 2.88, 2.92
+       and 3.14 mV (step bench, pending at fast_hot). code_errors with
+       mismatch 0 to 30 (pending, untrimmed full scale).
    * - R-2
      - The kickback bench printed the worst tap pair where the locked row
        names a single tap.
@@ -129,21 +135,25 @@ says otherwise, and each names its bench and corner.
      - tap_error_mv is the worst single tap, the pair is printed beside it as
        tap_error_pair_mv.
      - tests/test_kickback_post.py (worst tap and worst pair, each picked in
-       both orders), ladder_settle.
+       both orders). ladder_settle 4.77, 7.12 and 3.72 mV (pending, R-3).
    * - R-3
      - The T/H's return to track is a common-mode step at LA/LB that the
        coarse arrays turn differential near the ladder's ends.
      - high
      - At most 10 mV of common-mode step at LA/LB through the track and hold
        transitions.
-     - ladder_settle, ladder_settle_slow_hot (kickback bench).
+     - ladder_settle, ladder_settle_slow_hot (kickback bench): the hold
+       nodes' common mode still dips 52 mV and LA/LB see 36 mV (pending).
    * - R-4
      - Whole-converter runs stop with "timestep too small" (5 of 8 adc runs,
        both trim runs at fast_hot, the tha run at fast_hot).
      - high
      - Find the cause at the circuit or the deck, easing nothing.
-     - Every adc, trim, stress, kickback and tha run of CI completes
-       (doc/failures.md has the cause).
+     - Cause found: a Newton divergence in a soft-saturated CML transistor
+       drives its thermal node below 0 K and the NaN persists in every
+       retry (doc/failures.md). Fixed in the decks: every adc, trim, stress
+       and kickback run completes. The tha operating point at fast_hot
+       still fails (pending).
    * - R-5
      - Full scale drifts with temperature after a trim at 27 C (-1.3 LSB at
        slow_cold, +2.1 LSB at fast_hot).
@@ -156,7 +166,8 @@ says otherwise, and each names its bench and corner.
        (1.5006 V) and the bottom ladder follower at TRIM = 15 (1.539 V).
      - high
      - Lower collector rails where an emitter can fall that far.
-     - vce_max, vce_max_trim15 (stress bench).
+     - vce_max, vce_max_trim15 (stress bench): 1.5023 V at slow_cold, now
+       the T/H output cascode in the power-up (pending).
    * - R-7
      - The comparator's clocked decision is not in CI.
      - medium
@@ -191,7 +202,8 @@ says otherwise, and each names its bench and corner.
      - high
      - Budget the error at the latch edge, all causes together: at most 3 mV
        for the worst sample at slow_cold.
-     - project row hold_to_latch (step bench).
+     - project row hold_to_latch (step bench): 2.88, 2.92 and 3.14 mV at
+       typ, slow_cold and fast_hot (pending at fast_hot).
    * - R-13
      - The coarse budget and the rsil contacts do not fit the ladder as
        sized.

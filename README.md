@@ -38,55 +38,58 @@ the benches.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), from one
-run of `.ci/run` on a clean clone at the end of this work (`signoff run
-signoff/salfa.toml`; its build/signoff/salfa/report.json holds every figure;
-benches as named, corners typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C,
-fast_hot = ff 2.625 V 85 C; "2 samples" etc. are fixed-seed mismatch runs).
-"stops" means that ngspice stopped the run ("timestep too small") before a
-figure: doc/failures.md. Every row not met stands in signoff/pending.
+All figures below are schematic simulations (no layout is drawn yet), from
+one whole `signoff run signoff/salfa.toml` on this machine at the end of the
+work on the hold-to-latch path and the stopped runs, the same command that
+`.ci/run` makes (its build/signoff/salfa/report.json and spec/table.md hold
+every figure). Corners: typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C,
+fast_hot = ff 2.625 V 85 C. "2 samples" and the like are fixed-seed mismatch
+runs. Every run of the whole converter completed. Every row not met stands in
+signoff/pending with its reason.
 
 | Row (limit) | typ | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|
-| enob_tt (>= 4.4 bit) | **4.46** | | | adc | met |
-| code_errors_tt (0) | 44 | | | adc | not met (gain 0.81 at 968.75 MHz) |
-| power_tt (<= 450 mW) | **374** | | | adc | met |
-| enob (>= 4.1 bit, 2 samples, corners) | stops (2 of 2) | 4.41 (sample 1); sample 2 stops | stops (2 of 2) | adc | 5 of 6 runs stop |
-| code_errors (0, 2 samples) | stops | 42 (sample 1) | stops | adc | not met |
-| enob_3gs (stretch, >= 4.2 bit) | stops | | | adc | stretch |
-| ladder_settle (<= 1.25 mV) | 3.76 | 3.34 | 3.10 | kickback | not met |
-| offset_sigma (<= 2.5 mV, 30 samples) | **1.07** | **0.98** | **1.29** | comparator | met |
-| fs_error (<= 0.5 LSB, 4 samples) | **0.03-0.22** | 0.85-1.29 | 2.09 (2 runs stop) | trim | not met at slow_cold and fast_hot |
-| fs_error_untrimmed (reported) | -0.34 to +1.42 | -1.62 to +0.14 | +2.09 to +3.12 | trim | reported |
-| vce_max (<= 1.5 V at 2.625 V) | **1.471** | 1.501 | **1.431** | stress | not met at slow_cold (bias follower XFA) |
+| enob_tt (>= 4.4 bit) | **5.01** | | | adc | met |
+| code_errors_tt (0) | **0** | | | adc | met |
+| power_tt (<= 450 mW) | **388.5** | | | adc | met |
+| enob (>= 4.1 bit, 2 samples) | **4.98, 4.63** | **4.77, 5.00** | **4.66, 4.61** | adc | met |
+| code_errors (0, 2 samples) | 0, 24 | 2, 30 | 13, 30 | adc | not met (untrimmed full scale) |
+| enob_3gs (stretch, >= 4.2 bit) | 4.81 (6 code errors) | | | adc | stretch, met |
+| ladder_settle (<= 1.25 mV, worst single tap) | 4.77 | 7.12 | 3.72 | kickback | not met (R-3) |
+| offset_sigma (<= 2.5 mV, 30 samples) | **0.98-1.29 over the corners** | | | comparator | met |
+| fs_error (<= 0.5 LSB, 4 samples) | **0.02-0.24** | 1.11-1.42 | 2.17-2.47 | trim | not met at slow_cold and fast_hot |
+| fs_error_untrimmed (reported) | -0.74 to +1.04 | -2.10 to -0.24 | +1.66 to +3.42 | trim | reported |
+| vce_max (<= 1.5 V at 2.625 V) | **1.418** | 1.5023 | **1.372** | stress | not met at slow_cold (power-up) |
 | bias_pm (>= 45 deg) | **58.3** | **63.1** | **53.4** | loop | met |
-| startup (<= 1000 ns) | **332** | **345** | **352** | startup | met |
+| startup (<= 1000 ns) | **186** | **197** | **193** | startup | met |
 | inl, dnl, missing_codes, enob_model_tt | | | | model | not built yet |
 | logic and flow rows | | | | rtl, flow | not built yet |
 
-Project rows (the project's own, signoff/salfa.toml):
+The project's own rows are listed in signoff/salfa.toml.
 
 | Row | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| T/H gain in track | 0.975 | 0.982 | operating point fails | tha |
-| T/H bandwidth (>= 4 GHz) | 37 GHz | 28 GHz | operating point fails | tha |
-| T/H THD at 968.75 MHz (<= -40 dB) | -58.5 dB | -59.0 dB | operating point fails | tha |
-| T/H aperture delay (recorded) | 34.4 ps | 38.4 ps | operating point fails | tha |
-| codes 0 and 31 at 2x overrange (0 wrong words) | 0 | 0 | 0 | stress |
-| vce_max at TRIM = 15 (<= 1.5 V) | 1.496 V | 1.539 V (not met) | 1.432 V | stress |
-| slow and hot (slow_cold at 85 C): enob, code errors, tap error | | ENOB 4.50 (met), code errors 48, tap error 4.05 mV | | adc, kickback |
-| encoder words, cml2cmos words (0) | 0, 0 | 0, 0 | 0, 0 | encoder |
-| isrc output match (<= 0.2 %), trim step | 0.037 %, step 1.65 % | 0.031 % | 0.058 % | isrc |
+| hold_to_latch (<= 3 mV) | **2.88 mV** | **2.92 mV** | 3.14 mV (not met) | step |
+| T/H gain in track (0.9 to 1.1) | **0.984** | **0.992** | operating point fails | tha |
+| T/H bandwidth (>= 4 GHz) | **20.0 GHz** | **14.7 GHz** | operating point fails | tha |
+| T/H THD at 968.75 MHz (<= -40 dB) | **-58.1 dB** | **-60.1 dB** | operating point fails | tha |
+| T/H aperture delay (recorded) | 28.5 ps | 30.8 ps | operating point fails | tha |
+| codes 0 and 31 at 2x overrange (0 wrong words) | **0** | **0** | **0** | stress |
+| vce_max at TRIM = 15 (<= 1.5 V) | **1.418 V** | 1.5023 V (not met) | **1.372 V** | stress |
+| slow and hot (slow_cold at 85 C) | | ENOB **4.86**, code errors 14, tap error 9.40 mV | | adc, kickback |
+| encoder words, cml2cmos words (0) | **0, 0** | **0, 0** | **0, 0** | encoder |
+| isrc output match (<= 0.2 %), trim step (1.5 to 1.85 %) | **0.12-0.16 % over the corners, step 1.65 %** | | | isrc |
 
 ![Spectrum and codes, adc bench at typical, schematic](doc/spectrum_typ.png)
 
-The spectrum and codes above are from the adc bench at typical (schematic,
-`make run` makes the same plot in build/run/spectrum.png).
+The spectrum and codes above are from the adc bench at typical in that run
+(schematic). `make run` makes the same plot in build/run/spectrum.png.
 
-Run time (DR-7): one whole-converter adc run at typical took 15 minutes of
-one core (ngspice, single thread, KLU, 0.5 us power-up and 35 ns clocked);
-the whole CI, `signoff run` with its fault and the Python tests, took
-22 to 25 minutes on this machine's 8 cores (1345 s in the last run of `.ci/run`).
+Run time (DR-7, R-16): one whole-converter adc run takes about 20 minutes of
+one core (ngspice, single thread, KLU, reltol 1e-4, 0.5 us power-up and
+35 ns clocked). The whole `signoff run`, with its fault, took 43 minutes on
+this machine's 8 cores (310 CPU-minutes), over the plan's 30 minutes and
+240 core-minutes, because the nine adc runs take 20 minutes each.
 
 ## Commands
 

@@ -83,26 +83,44 @@ found by hand analysis of the levels before simulation.
   took the operating point by plain Newton, which failed. Fix: the trim
   bench steps the TRIM pins with pwl sources inside one powered-up
   transient instead.
-- **Runs stop with "timestep too small", ngspice naming the encoder's bit-4
-  output-latch clock device** (adc, trim and stress benches), in a quiet
-  part of the power-up or soon after the clock starts. What was tried:
-  rshunt = 1 Gohm, gmin = 1e-10, tighter vntol and abstol, the default
-  sparse solver instead of KLU, a 0.2 ns step limit, the 10 ps step limit
-  starting 30 ns earlier, and a 50 k keep-alive resistor across each
-  flip-flop clock device (kept: it does no harm); none removed the stop in
-  every run. reltol = 1e-4 (gear) in the kickback and stress benches,
-  2e-4 in the adc bench, and starting the input sine 2 ns before the clock,
-  after the power-up, made the nominal typical run, all kickback and stress
-  runs and most trim runs pass; which runs stop changes with any change to
-  the deck. Still open (signoff/pending): six of the nine adc runs, two
-  trim runs (in the power-up, at fast_hot) and the tha run at fast_hot
-  (optran operating point) stop this way in CI. Most adc stops fall about
-  0.5 ns before the input sine starts (a breakpoint after the quiet power-up);
-  starting it at a zero crossing, without a step, moved the stops to the
-  first 30 ns of the power-up instead. ngspice names the first unconverged device of its list, which
-  is the last instance parsed, so the device named need not be the cause.
-  Next: find the unconverged node (ngspice's per-node convergence report)
-  and the npn13G2 self-heating NaN that each of these runs prints.
+- **Runs stopped with "timestep too small", ngspice naming the encoder's
+  XQS4_CN** (adc typ samples 1-2, slow_cold sample 2, fast_hot samples 1-2,
+  trim fast_hot samples 1-2). Earlier attempts (rshunt = 1 Gohm, gmin,
+  tighter vntol and abstol, the sparse solver, 0.2 ns and 10 ps step
+  limits, keep-alive resistors in the flip-flops) moved the stops but never
+  removed them. Cause: the Newton iterates of one time step diverge in a
+  CML transistor in soft saturation (base-collector +0.15 to +0.39 V), its
+  thermal node moves about 100 K an iteration, the device temperature falls
+  below 0 K within a few iterations, and the VBIC temperature function
+  returns NaN (the kit's note "temperature limiting function received
+  NaN"). ngspice retries a rejected step from the last iterate, not from the
+  last good solution, so the NaN stays in every retry down to the smallest
+  step. The device named is left over from an earlier failed check, and
+  with the encoder and cml2cmos removed the 497 ns stop stayed. The
+  triggers found: the input sine began inside a 1 ns step (a sine source
+  sets no breakpoint at its start) and moved the input up to 0.25 V in one
+  step, diverging in the comparator preamp cascodes; latches regenerating
+  from their balanced start with 1 ns steps while the bias comes up (the
+  encoder's bit-2 flip-flop at 12.9 ns in the trim run at fast_hot); and
+  ordinary switching in the clocked stretch at reltol 2e-4 (a comparator
+  master latch at 501.6 ns, the clock buffer's T/H path at 513.8 ns). Fix,
+  the same in every run: the adc input starts on a breakpoint, the adc and
+  trim decks put breakpoints every 0.5 ns on the first 100 ns, and the adc
+  deck runs at reltol 1e-4. All nine adc runs and both trim runs at
+  fast_hot then completed. The soft-saturated CML stages remain, so
+  taking the preamp cascodes (1 mA in one Nx=1 emitter, internal Vbc
+  0.36 V) out of saturation is the circuit follow-up.
+- **The zero-width Vtick pulse never limited the steps while clocked**
+  (adc, kickback and stress decks). A pulse of zero width sets no
+  breakpoints after its first period (a small deck gave 52 time points
+  with zero width against 7650 with 1 ps). The steps while clocked follow
+  the clock's edges and the truncation error, and the deck comments say so.
+  The step bench uses pulses of 10 ps width.
+- **The tha bench's operating point fails at fast_hot** (optran from every
+  node at 0 V). Cause: the same NaN, in the clock buffer's XQT1 in the
+  first steps. 0.1 ns operating-point steps passed fast_hot but failed at
+  typ, and a 20 ns supply ramp failed at typ. Still open: the operating
+  point must come from a transient power-up.
 - **The whole converter's transient stopped at 3.29 ns** ("timestep too
   small", ngspice naming cml2cmos's bit-4 follower, the busiest output at a
   near-Nyquist input), with the divider's speed-up capacitor and without it,
@@ -170,33 +188,36 @@ found by hand analysis of the levels before simulation.
 - **Ladder current settled in 614 ns at fast_hot**: the cascode gate line
   (about 10 pF) was charged at 31 uA. Fix: a 62.5 uA bias (about 230 ns).
 
-## Figures not met yet (schematic, CI run of this issue)
+## Figures not met yet (schematic, whole signoff run of this work)
 
-- **code_errors_tt: 44 of 64 samples more than 1 LSB off** (adc bench, typ),
-  while ENOB is 4.46 (met). The output codes span 4 to 27 where the ideal
-  ones span 1 to 30: the converter's gain at 968.75 MHz is about 0.81. Cause
-  (tha bench, typ): the held amplitude is 0.90 of the input 200 ps into the
-  hold (droop of the hold capacitor by the output pair's base current, about
-  3 %, and the output amplifier and coarse ladder still settling from the
-  previous, opposite sample), and the ladder and preamplifiers lose more
-  before the latch edge. Static full scale is right (trim bench, typ, code 8:
-  -0.03 to +1.4 LSB). Next: a larger hold capacitor (300 fF halves the
-  droop) and a faster output stage (RL 50 ohm at 6 mA a side), then the
-  adc bench again.
-- **ladder_settle: 3.1 to 4.0 mV against 1.25 mV** (kickback bench, every
-  corner). Cause (a T/H-and-ladder run, typ): when the T/H returns to track
-  after the latch edge, the hold nodes' common mode steps by about 20 mV;
-  the output pair's emitter node carries the large lv nMOS tails' drain
-  capacitance, so the step becomes a 50 mV common-mode spike at the coarse
-  tops, which the coarse arrays carry to the top and bottom of the ladder
-  with different delays: comparators near the ends see it as a differential
-  error (up to 28 mV 50 ps after the latch edge, 3-5 mV at 100 ps). Next:
-  smaller tail capacitance on the output pair or a common-mode-quiet
-  return to track.
-- **fs_error at slow_cold and fast_hot: 0.85 to 1.3 and 2.1 to 2.2 LSB**
+- **code_errors with mismatch: 0 to 30 samples more than 1 LSB off** (adc
+  bench, 2 samples a corner), while the nominal typical run has none and
+  ENOB is met everywhere (4.61 to 5.01 bit). The adc bench runs at the
+  reset trim code, and full scale before trim is off by -2.1 to +3.4 LSB
+  over corners and samples (trim bench), so the peaks of the -1 dBFS sine
+  land more than 1 LSB off. Next: the trim that the tester applies, and the
+  drift below.
+- **ladder_settle: 3.7 to 7.1 mV against 1.25 mV** (kickback bench, worst
+  single tap, every corner; 9.4 mV slow and hot). Cause: when the T/H
+  returns to track, QST sinks its 2.5 mA before Q2 turns back on, so the
+  hold nodes' common mode dips about 52 mV, and the output pair turns it
+  into a 36 mV spike at LA/LB about 50 ps after the latch edge. The coarse
+  arrays carry it to both ends of the fine arrays with different delays,
+  and the taps still ring by 6 mV at 100 ps. Next: a return to track that
+  keeps the hold nodes' common mode within 10 mV.
+- **hold_to_latch: 3.14 mV at fast_hot against 3 mV** (step bench). The
+  tap pairs hold 1.6 mV of it. The end comparators add up to 2.5 mV whose
+  sign follows the previous sample (input-device thermal memory or latch
+  clock coupling, not isolated yet).
+- **vce_max: 1.5023 V at slow_cold** (stress bench, 2.625 V, TRIM 8 and
+  15): the T/H output cascode Q4B 28 ns into the power-up, while VCAS
+  settles. Clocked, it stays at 1.03 V or less. Next: a small collector
+  resistor on Q4, and the bias cell's follower XFA (1.5006 V in the first
+  cut).
+- **fs_error at slow_cold and fast_hot: 1.1 to 1.4 and 2.2 to 2.5 LSB**
   (trim bench, trimmed at 27 C and 2.5 V, measured at the corner's own
-  temperature and supply): the second review's case 1 holds. Untrimmed
-  full scale moves from about -1.6 LSB at 0 C to +3.9 LSB at 85 C. Cause: the
+  temperature and supply): the second reading's case 1 holds. Cause: the
   T/H gain Rc/(RE + 2re) falls as re = Vt/I grows with temperature at
   constant tails, and the ladder followers' and comparators' levels move
-  with Vbe. Next: a PTAT share in the T/H tails, as the review suggests.
+  with Vbe. Next: find the part that re does not explain, then a PTAT share
+  in the T/H tails.
