@@ -39,10 +39,10 @@ the benches.
 ## Results
 
 All figures below are schematic simulations (no layout is drawn yet), from
-one whole `signoff run signoff/salfa.toml` on this machine at the end of the
-work on the hold-to-latch path and the stopped runs, the same command that
-`.ci/run` makes (its build/signoff/salfa/report.json and spec/table.md hold
-every figure). Corners: typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C,
+the run of `.ci/run` on a clean clone at the end of the work on the
+hold-to-latch path and the stopped runs (`signoff run
+signoff/salfa.toml`, whose build/signoff/salfa/report.json and
+spec/table.md hold every figure). Corners: typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C,
 fast_hot = ff 2.625 V 85 C. "2 samples" and the like are fixed-seed mismatch
 runs. Every run of the whole converter completed. Every row not met stands in
 signoff/pending with its reason.
@@ -88,8 +88,9 @@ The spectrum and codes above are from the adc bench at typical in that run
 Run time (DR-7, R-16): one whole-converter adc run takes about 20 minutes of
 one core (ngspice, single thread, KLU, reltol 1e-4, 0.5 us power-up and
 35 ns clocked). The whole `signoff run`, with its fault, took 43 minutes on
-this machine's 8 cores (310 CPU-minutes), over the plan's 30 minutes and
-240 core-minutes, because the nine adc runs take 20 minutes each.
+this machine's 8 cores (310 CPU-minutes), and the whole `.ci/run` took
+2514 s. That is over the plan's 30 minutes and 240 core-minutes, because the
+nine adc runs take 20 minutes each.
 
 ## Commands
 
