@@ -69,8 +69,8 @@ Rtick TICK 0 1k
 * the latch clocks come up: ngspice restarts with a short step after each one,
 * so every latch regenerates from its balanced start as its loop gain passes 1.
 * With 1 ns steps a latch was held at its balance point and the step that let
-* it go met a singular Newton matrix (doc/failures.md). 50 ps off the supply
-* ramp's corner at 10 ns.
+* it go diverged (doc/failures.md). 50 ps off the supply ramp's corner at
+* 10 ns.
 Vpu PU 0 pulse(0 1m 50p 0.5n 0.5n 0.5n 2n 50)
 Rpu PU 0 1k
 Rckp CKPS CLKP 50
