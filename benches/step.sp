@@ -80,7 +80,8 @@ Rckn CKNS CLKN 50
 * ---- time-step limits
 * 100 ps through the ramps, so that the static transfer is sampled every
 * 6 mV; 10 ps while clocked, 2.5 ps off the clock's 5 ps grid of breakpoints.
-* A pulse of zero width sets no breakpoints in ngspice 45, so each has 1-10 ps.
+* A pulse of zero width sets breakpoints for its first period only, so each
+* has a width of 1-10 ps.
 Vtup TICKU 0 pulse(0 1m {tr0} 45p 45p 10p 100p {tramp/100p})
 Rtup TICKU 0 1k
 Vtdn TICKD 0 pulse(0 1m {tr2} 45p 45p 10p 100p {tramp/100p})

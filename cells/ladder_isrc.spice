@@ -112,7 +112,7 @@ XRV2 nvy GND GND rppd w=1u l=24.9u
 * NG diode (wide-swing): hv main 30u/2u at IL/8 (2.1 uA/um) under cascode 60u/2u
 XNGM xn  ng   GND GND sg13_hv_nmos w=30u l=2u ng=6 as=10.2p ad=10.2p ps=61u pd=61u
 XNGC ng  vcn2 xn  GND sg13_hv_nmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=121u pd=121u
-* each sink: hv main 240u/2u and hv cascode 480u/2u, its own instances
+* each sink: an hv main at l=2u under a short hv cascode, its own instances
 * CBA and CBB carry 2*IL (x16 of NG): the coarse arrays are 8 x 2R at 2*IL
 * The output cascodes are short (l=0.5u) because their drains are ladder
 * nodes: 960u/2u put 0.47 pF on each coarse bottom and slowed the whole
