@@ -8,12 +8,14 @@
 #                3 GS/s and 85 C variants of the adc rows at typical
 # make test      what CI runs: signoff run on every configuration in signoff/,
 #                then the Python tests
+# make crossed   each block's shortest bench at the crossed corners, outside
+#                CI: doc/crossed_corners.md (generated)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: setup netlists check-generated run test pytest signoff
+.PHONY: setup netlists check-generated run test pytest signoff crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -38,3 +40,6 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: setup check-generated signoff pytest
+
+crossed: setup
+	$(PYTHON) scripts/crossed_corners.py -j 1

@@ -1,20 +1,14 @@
-* comparator_tran: decisions at 2 GS/s, supply current, and Vce at 2.625 V
-* Phase 1 (0 to 5 ns, VCC = {vdd}): clock 2 GS/s from a CML driver (L1 pulse
-* with 30 ps edges through 50 ohm into emitter followers -> L2). Input
-* difference +-6 mV (half an LSB), sign changing every cycle; each new value
-* arrives 100 ps after the CK falling edge (the T/H hold start) with a 30 ps
-* edge, through 30 ohm a side at CM VCC-1.12 V, and is latched 150 ps later
-* on the CK rising edge. QP-QN is read 50 ps before the next latch edge.
-* tran_errors counts wrong decisions over cycles 2..9 (cycle 1 starts from DC).
-* supply_ma = mean DUT VCC current over cycles 2..9 (bench VBN diode excluded).
-* q_margin_v = smallest |QP-QN| at the read instants; clk_to_q_ps = latch
-* edge (CKP-CKN rising through 0) to QP-QN crossing 0, at 2.25 ns.
-* Phase 2 (5.5 to 14 ns): VCC ramps to 2.625 V (5.0-5.5 ns), then the input
-* difference sweeps slowly -0.8 V -> +0.8 V -> -0.8 V while clocked;
-* vce_max_v = largest collector-emitter voltage of any npn in the DUT over
-* the whole run (terminal nodes c and e).
-* tail_vds_max_v = largest drain voltage of the three lv nMOS tails.
-* Every bench level is referred to the VCC node, so the ramp moves them all.
+SALFA comparator_tran: clocked decision of a 0.08 LSB input at 2 GS/s, and Vce
+* ------------------------------------------------------------------------------
+* comparator_tran.sp  clocked decision of a small input, and Vce
+* ------------------------------------------------------------------------------
+* Cycles 0 and 1 carry +-50 mV and give the full output swing. Cycles 2 to 9
+* carry +-1 mV (0.08 LSB), each the opposite sign of the one before, so the
+* latch starts every small decision from the opposite full-scale state. A
+* decision counts when QP-QN has the input's sign and at least half the full
+* swing 240 ps after the latch edge, just before the slave latches.
+* After 5 ns VCC ramps to 2.625 V and the input sweeps through +-0.8 V while
+* clocked, for the largest Vce.
 .param tck=500p
 VCC vcc 0 pwl(0 {vdd} 5n {vdd} 5.5n 2.625)
 VDL vdl 0 {vdd_logic}
@@ -42,11 +36,13 @@ IFN ckn 0 1m
 XWCP ckp 0 cparasitic c=20f
 XWCN ckn 0 cparasitic c=20f
 *
-* ---- inputs: CM VCC-1.12 V; small toggle +-6 mV (phase 1) plus the slow
+* ---- inputs: CM VCC-1.12 V; the cycle pattern above plus the slow
 * overrange sweep +-0.8 V (phase 2); differential split +-1/2 a side
 VCM vcc cm 1.12
-* small: +6 mV in cycles 0,2,4..., -6 mV in 1,3,5...; edges at k*500p+85p..115p
-VSM vsm 0 pulse(6m -6m 85p 30p 30p 470p 1n)
+* +-50 mV in cycles 0 and 1, then +-1 mV; edges at k*500p+85p..115p
+VSM vsm 0 pwl(0 50m 585p 50m 615p -50m 1085p -50m 1115p 1m 1585p 1m 1615p -1m
++ 2085p -1m 2115p 1m 2585p 1m 2615p -1m 3085p -1m 3115p 1m 3585p 1m 3615p -1m
++ 4085p -1m 4115p 1m 4585p 1m 4615p -1m 5085p -1m 5115p 1m)
 VBG vbg 0 pwl(0 0 6n 0 8n -0.8 12n 0.8 14n -0.8)
 EIP inp_s cm vol='0.5*(v(vsm)+v(vbg))'
 EIN inn_s cm vol='-0.5*(v(vsm)+v(vbg))'
@@ -90,27 +86,40 @@ RGS1 vcc vgs1 330
 .save v(xdut.sde) v(xdut.sle) v(xdut.st) v(vcas) v(vsm)
 .control
 tran 0.5p 14n
-* decisions: cycle k input valid from k*500p+115p, latched at k*500p+250p,
-* read at k*500p+700p; expected sign = sign of the small input
+* full swing from the two large cycles
 let qd = v(qp) - v(qn)
+meas tran qs0 find qd at=490p
+meas tran qs1 find qd at=990p
+let qswing = abs(qs0)
+if abs(qs1) lt qswing
+  let qswing = abs(qs1)
+end
+echo q_swing_v = $&qswing
+
+* small decisions, read 240 ps after each latch edge
 let errs = 0
 let qmin = 1
-let k = 1
-while k < 9
-  let tr = k*500e-12 + 700e-12
+let k = 2
+while k lt 10
+  let tr = k*500e-12 + 490e-12
   let ti = k*500e-12 + 200e-12
   meas tran qv find qd at=$&tr
   meas tran iv find v(vsm) at=$&ti
-  if qv*iv <= 0
+  if qv*iv le 0
     let errs = errs + 1
+  else
+    if abs(qv) lt 0.5*qswing
+      let errs = errs + 1
+    end
   end
-  if abs(qv) < qmin
+  if abs(qv) lt qmin
     let qmin = abs(qv)
   end
   let k = k + 1
 end
-echo tran_errors = $&errs
+echo decision_errors = $&errs
 echo q_margin_v = $&qmin
+
 * latch edge (CKP-CKN rising through 0 at 2.25 ns) to QP-QN crossing 0
 let ckd = v(ckp) - v(ckn)
 meas tran tck when ckd=0 rise=1 td=2.1n
@@ -142,7 +151,7 @@ let vmx = 0
 foreach nm vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8 vce9 vce10 vce11 vce12 vce13 vce14 vce15 vce16
   let t = vecmax($nm)
   echo vmax_$nm = $&t
-  if t > vmx
+  if t gt vmx
     let vmx = t
   end
 end
@@ -151,8 +160,13 @@ echo vce_max_v = $&vmx
 let vdp = vecmax(v(xdut.tail))
 let vdm = vecmax(v(xdut.mt))
 let vds = vecmax(v(xdut.st))
-let vdt = vdp > vdm ? vdp : vdm
-let vdt = vdt > vds ? vdt : vds
+let vdt = vdp
+if vdm gt vdt
+  let vdt = vdm
+end
+if vds gt vdt
+  let vdt = vds
+end
 echo tail_vds_max_v = $&vdt
 meas tran vcc_hi find v(vcc) at=13n
 .endc

@@ -1,56 +1,59 @@
-SALFA stress: supply ramp, then a slow sweep through 2x full scale, clocked
-* Whole converter on transistors. VCC ramps from 0 to {vdd} in 10 ns (VDDL
-* with it) with the input already at -2x full scale (-400 mV differential,
-* the absolute maximum) and the clock stopped high; the bias loops settle in
-* about 0.25 us (startup bench), so the clock starts at tlo - 2.75 ns, with
-* tlo = 300 ns. The input sits at -2x full scale until tlo + 4 ns, sweeps
-* slowly to +400 mV over 28 ns, and sits there for 4 ns, with the clock
-* running at 2 GS/s (design review DR-9: the Vce peak is in the slow
-* passage, not at a static overrange). Figures:
-*   vce_max_v        largest Vce of any npn13G2 over the whole run
-*                    (benches/vce_probe.inc, from scripts/gen_vce_probe.py)
-*   overrange_errors output words at the two 2x-overrange plateaus other
-*                    than code 0 and code 31 (DR-4), 6 strobes each
-*                    (scripts/stress_post.py)
-* {trim} sets the TRIM pins (review case: the stress runs at TRIM = 15 too).
-.param trim = 8
-.param fclk = 2e9
-.param tedge = 30p
-.param tramp = 10n
-.param tlo = 300n
-.param tsweep = 28n
-.param thi = 4n
-.param vmax = 0.4
-.param tstop = {tlo + 4n + tsweep + thi}
+SALFA stress: supply ramp, then slow sweeps through 2x full scale at TRIM 15 and 8, clocked
+* ------------------------------------------------------------------------------
+* stress.sp  supply ramp, then slow sweeps through 2x full scale
+* ------------------------------------------------------------------------------
+* VCC ramps from 0 to {vdd} in 10 ns (VDDL with it) with TRIM = 15, the input
+* at -2x full scale (-400 mV differential, the absolute maximum) and the
+* clock stopped high. The bias loops settle in about 0.25 us (startup bench),
+* so the clock starts at tlo - 2.75 ns. The input sits at -2x full scale
+* until tlo + 4 ns, sweeps slowly to +2x over tsweep and sits there for thi,
+* while clocked (design review DR-9: the Vce peak is in the slow passage, not
+* at a static overrange). At trim15_end the TRIM pins step to code 8; after
+* tset the input sweeps back to -2x and sits there for thi.
+*
+* TRIM = 15 comes first because its larger ladder current puts the bottom
+* followers lowest, also through the power-up. vce_max_v covers the whole
+* run, vce_max_trim15_v the part before trim15_end (benches/vce_probe.inc).
+* scripts/stress_post.py reads the codes on the four plateaus.
+.param fclk    = 2e9
+.param tedge   = 30p
+.param tramp   = 10n
+.param tlo     = 300n
+.param tsweep  = 28n
+.param thi     = 4n
+.param tset    = 6n
+.param vmax    = 0.4
+.param tup     = {tlo + 4n}
+.param ttop    = {tup + tsweep}
+.param tswitch = {ttop + thi}
+.param tdown   = {tswitch + tset}
+.param tstop   = {tdown + tsweep + thi}
 .include $ROOT/cells/salfa_adc.spice
 
 Vcc VCC 0 pwl(0 0 {tramp} {vdd})
 Vdl VDDL 0 pwl(0 0 {tramp} {vdd_logic})
 Vref VREFS 0 1.2
 Rref VREFS VREF 1k
-* TRIM pins from 1.2 V CMOS drivers, bit b of {trim}
-Vt3 T3S 0 pwl(0 0 {tramp} {vdd_logic*(floor(trim/8) - 2*floor(trim/16))})
-Vt2 T2S 0 pwl(0 0 {tramp} {vdd_logic*(floor(trim/4) - 2*floor(trim/8))})
-Vt1 T1S 0 pwl(0 0 {tramp} {vdd_logic*(floor(trim/2) - 2*floor(trim/4))})
-Vt0 T0S 0 pwl(0 0 {tramp} {vdd_logic*(trim - 2*floor(trim/2))})
+* TRIM pins from 1.2 V CMOS drivers: code 15, then code 8 from tswitch
+Vt3 T3S 0 pwl(0 0 {tramp} {vdd_logic})
+Vt2 T2S 0 pwl(0 0 {tramp} {vdd_logic} {tswitch} {vdd_logic} {tswitch+100p} 0)
+Vt1 T1S 0 pwl(0 0 {tramp} {vdd_logic} {tswitch} {vdd_logic} {tswitch+100p} 0)
+Vt0 T0S 0 pwl(0 0 {tramp} {vdd_logic} {tswitch} {vdd_logic} {tswitch+100p} 0)
 Rt3 T3S TRIM3 200
 Rt2 T2S TRIM2 200
 Rt1 T1S TRIM1 200
 Rt0 T0S TRIM0 200
-* input: CM follows the supply at VCC-0.45 V; differential -vmax .. +vmax
-Vip VIPS 0 pwl(0 0 {tramp} {vdd-0.45-vmax/2} {tlo+4n} {vdd-0.45-vmax/2} {tlo+4n+tsweep} {vdd-0.45+vmax/2} {tstop} {vdd-0.45+vmax/2})
-Vin VINS 0 pwl(0 0 {tramp} {vdd-0.45+vmax/2} {tlo+4n} {vdd-0.45+vmax/2} {tlo+4n+tsweep} {vdd-0.45-vmax/2} {tstop} {vdd-0.45-vmax/2})
+* input: CM follows the supply at VCC-0.45 V; differential -vmax, +vmax, -vmax
+Vip VIPS 0 pwl(0 0 {tramp} {vdd-0.45-vmax/2} {tup} {vdd-0.45-vmax/2} {ttop} {vdd-0.45+vmax/2}
++ {tdown} {vdd-0.45+vmax/2} {tdown+tsweep} {vdd-0.45-vmax/2} {tstop} {vdd-0.45-vmax/2})
+Vin VINS 0 pwl(0 0 {tramp} {vdd-0.45+vmax/2} {tup} {vdd-0.45+vmax/2} {ttop} {vdd-0.45-vmax/2}
++ {tdown} {vdd-0.45-vmax/2} {tdown+tsweep} {vdd-0.45+vmax/2} {tstop} {vdd-0.45+vmax/2})
 Rip VIPS VINP 50
 Rin VINS VINN 50
 * clock: CML around VCC-0.3 V following the ramp, stopped high until tlo - 2.75 ns (rising edges then fall on tlo + k/fclk)
 Vckp CKPS CKM pulse(0.1 -0.1 {tlo-2.75n} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Vckn CKNS CKM pulse(-0.1 0.1 {tlo-2.75n} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Vckm CKM 0 pwl(0 0 {tramp} {vdd-0.3})
-* time-step limit of 10 ps while clocked (breakpoints on a dummy node, 2.5 ps
-* off the clock's 5 ps grid of breakpoints, so that none nearly coincide);
-* the power-up before it runs with steps up to 1 ns
-Vtick TICK 0 pulse(0 1m {tlo-5n+2.5p} 10p 10p 0 20p)
-Rtick TICK 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
@@ -76,10 +79,12 @@ Cdn4 DN4 0 50f
 .csparam c_tlo = {tlo}
 .csparam c_tsweep = {tsweep}
 .csparam c_thi = {thi}
+.csparam c_tswitch = {tswitch}
+.csparam c_tset = {tset}
 .csparam c_tstop = {tstop}
 .control
 * the run's parameters, written before any analysis (no scale vector)
-wrdata stress_params.txt c_fclk c_tlo c_tsweep c_thi
+wrdata stress_params.txt c_fclk c_tlo c_tsweep c_thi c_tswitch c_tset
 tran 10p $&c_tstop 0 1n uic
 let d0 = v(DP0) - v(DN0)
 let d1 = v(DP1) - v(DN1)
@@ -87,6 +92,7 @@ let d2 = v(DP2) - v(DN2)
 let d3 = v(DP3) - v(DN3)
 let d4 = v(DP4) - v(DN4)
 wrdata stress_out.txt d0 d1 d2 d3 d4
+let trim15_end = c_tswitch
 .endc
 .include $ROOT/benches/vce_probe.inc
 .end

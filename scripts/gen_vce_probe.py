@@ -7,7 +7,8 @@ instance with its collector and emitter node as ngspice names them
 (xadc.xtha.c1a, ...), keeps each distinct (collector, emitter) pair once
 (parallel instances share it), and writes an include with a .save line for
 those nodes and a .control block that, after the deck's transient, takes
-the largest v(c) - v(e) of each pair and prints vce_max_v. Terminal node
+the largest v(c) - v(e) of each pair and prints vce_max_v, and the same
+before the deck's time trim15_end as vce_max_trim15_v. Terminal node
 voltages are used: the drops in the model's internal series resistances are
 left out, so the figure is the larger one.
 
@@ -82,12 +83,18 @@ def build():
              "* Included by benches/stress.sp after its own .control block."]
     for i in range(0, len(nodes), 8):
         lines.append(".save " + " ".join(f"v({n})" for n in nodes[i:i + 8]))
-    lines += [".control", "let vce_max_v = -1"]
+    # trim15_end comes from the deck: the run holds TRIM = 15 before it
+    lines += [".control", "let vce_max_v = -1", "let vce_max_trim15_v = -1",
+              "let first = time lt trim15_end"]
     for c, e in pairs:
         ve = "0" if e == "0" else f"v({e})"
-        lines += [f"let x = vecmax(v({c}) - {ve})",
-                  "if x > vce_max_v", "let vce_max_v = x", f"echo worst so far: {c} {e}", "end"]
-    lines += ["print vce_max_v", ".endc"]
+        lines += [f"let vce = v({c}) - {ve}",
+                  "let x = vecmax(vce)",
+                  "if x > vce_max_v", "let vce_max_v = x", f"echo worst so far: {c} {e}", "end",
+                  "let x = vecmax(vce*first - 10*(1 - first))",
+                  "if x > vce_max_trim15_v", "let vce_max_trim15_v = x",
+                  f"echo worst so far at TRIM 15: {c} {e}", "end"]
+    lines += ["print vce_max_v", "print vce_max_trim15_v", ".endc"]
     return "\n".join(lines) + "\n"
 
 
