@@ -3,6 +3,7 @@
 #                are the machine's: ngspice, signoff, $PDK_ROOT/ihp-sg13g2)
 # make netlists  regenerate the generated netlists (ladder, encoder and cml2cmos, Vce probe)
 # make check-generated  fail if a committed generated file is stale
+# make layout    the drawn ladder: build/ladder.gds and build/ladder.png
 # make run       the whole converter at typical: ENOB, code errors, power and
 #                its spectrum (build/run/spectrum.png); signoff also runs the
 #                3 GS/s and 85 C variants of the adc rows at typical
@@ -12,8 +13,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: setup netlists check-generated run test pytest signoff
+.PHONY: setup netlists check-generated layout run test pytest signoff
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,14 +28,25 @@ netlists:
 	$(PYTHON) scripts/gen_vce_probe.py
 
 check-generated: netlists
-	git diff --exit-code -- cells/ladder.spice cells/encoder.spice cells/cml2cmos.spice benches/encoder.sp benches/vce_probe.inc
+	git diff --exit-code -- cells/ladder.spice layout/ladder_sizes.tcl cells/encoder.spice cells/cml2cmos.spice benches/encoder.sp benches/vce_probe.inc
+
+layout: build/ladder.gds build/ladder.png
+
+build/ladder.gds: layout/ladder.tcl layout/ladder_sizes.tcl layout/pcells.py
+	mkdir -p build
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ladder.tcl > build/ladder_magic.log 2>&1
+	test -s $@
+
+build/ladder.png: build/ladder.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/ladder.gds ladder $@ 1600
 
 run: setup
 	mkdir -p build/run
 	$(SIGNOFF) sim signoff/salfa.toml adc --corner typ --samples 0 | tee build/run/adc.log
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/salfa.sim.adc/spec/adc/typ build/run/spectrum.png
 
-signoff:
+signoff: layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 pytest:
