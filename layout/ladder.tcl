@@ -26,7 +26,7 @@ gds read build/pcells/ccf.gds
 load ladder
 box 0 0 0 0
 
-# rsil with dot contacts (bar 0), six a head at w = 2 um: 0.3 mA each
+# one cell from Magic's own kit generators, its scratch instance removed
 proc generated {kind params} {
     set before [cellname list children ladder]
     magic::gencell sg13g2::$kind scratch {*}$params
@@ -37,6 +37,9 @@ proc generated {kind params} {
     delete
     return $made
 }
+# rsil heads with dot contacts (bar 0): six a head at w = 2 um, 0.3 mA each.
+# The sink's drains and sources get no generator vias: its Metal2 would short
+# the drain strap to the sources.
 set fine   [generated rsil [list w $fine_w l $fine_l bar 0 guard 0 vias 0]]
 set coarse [generated rsil [list w $coarse_w l $coarse_l bar 0 guard 0 vias 0]]
 set sink   [generated sg13_hv_nmos [list w [expr {double($sink_w) / $sink_ng}] l $sink_l \
