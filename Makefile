@@ -41,7 +41,7 @@ build/ladder.gds: layout/ladder.tcl layout/ladder_sizes.tcl layout/pcells.py
 build/ladder.png: build/ladder.gds scripts/plot_layout.py
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/ladder.gds ladder $@ 1600
 
-run: setup
+run: setup layout
 	mkdir -p build/run
 	$(SIGNOFF) sim signoff/salfa.toml adc --corner typ --samples 0 | tee build/run/adc.log
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/salfa.sim.adc/spec/adc/typ build/run/spectrum.png
