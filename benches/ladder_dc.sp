@@ -46,7 +46,7 @@ while k < 31
   end
   let k = k + 1
 end
-let lsb_mv = 1000 * step
+let lsb_mv = 1000 * abs(step)
 let threshold_error_mv = 1000 * worst
 print lsb_mv
 print threshold_error_mv
