@@ -69,11 +69,11 @@ set col      6.3
 set row      6.71
 set n_rows   [expr {$n_inst / 2}]
 set n_pairs  [expr {$n_fine / $step + 1}]
-set y_trunk  28.0
-set y_gnd    34.0
-set y_sink   47.2
-set y_vbnh   53.0
-set y_coarse 58.5
+set y_coarse 30.0
+set y_trunk  32.5
+set y_gnd    38.5
+set y_sink   51.7
+set y_vbnh   57.5
 set y_fine   64.5
 set y_top    68.5
 set fine_head   [expr {$fine_l / 2.0 + 0.095}]
@@ -114,8 +114,8 @@ foreach s {1 -1} {
     }
     for {set j 0} {$j < $n_pairs} {incr j} {
         set x [expr {$j * $period}]
-        set west [expr {$j == 0 ? $x - 10.6 : $x - $period / 2 + $coarse_head}]
-        set east [expr {$j == $n_pairs - 1 ? $x + 10.6 : $x + $period / 2 - $coarse_head}]
+        set west [expr {$j == 0 ? $x - 11.4 : $x - $period / 2 + $coarse_head}]
+        set east [expr {$j == $n_pairs - 1 ? $x + 11.4 : $x + $period / 2 - $coarse_head}]
         rect metal1 $west [expr {$y - 0.98}] $east [expr {$y + 0.98}]
     }
 }
@@ -125,7 +125,7 @@ foreach s {1 -1} {
 # u runs away from the pair's line, d = -1 for A (west, wired north) and +1
 # for B (east, wired south). The npn13G2 cells keep their own orientation.
 proc follower {x0 d} {
-    global col row n_rows npn_rows
+    global col row n_rows y_trunk y_coarse y_fine
     set s [expr {-$d}]
     set y_first [expr {-($n_rows - 1) / 2.0 * $row}]
     set y_last  [expr {-$y_first}]
@@ -138,27 +138,22 @@ proc follower {x0 d} {
         place npn13G2 0 [apply $ux [expr {1.5 * $col}]] $y
         rect metal2 [apply $ux 0.3] [expr {$y - 0.785}] [apply $ux [expr {1.5 * $col + 0.925}]] [expr {$y + 0.77}]
         rect via2 [apply $ux 0.5] [expr {$y - 0.6}] [apply $ux 1.3] [expr {$y + 0.6}]
-        rect metal1 [apply $ux [expr {$col / 2 - 0.925}]] [expr {$y + 1.01}] [apply $ux 12.6] [expr {$y + 1.25}]
-        rect via1 [apply $ux 11.9] [expr {$y + 0.93}] [apply $ux 12.6] [expr {$y + 1.33}]
-        rect metal1 [apply $ux [expr {$col / 2 - 0.975}]] [expr {$y - 1.26}] [apply $ux 11.5] [expr {$y - 1.02}]
-        rect via1 [apply $ux 10.8] [expr {$y - 1.34}] [apply $ux 11.5] [expr {$y - 0.94}]
+        rect metal1 [apply $ux [expr {$col / 2 - 0.925}]] [expr {$y + 1.01}] [apply $ux 14.0] [expr {$y + 1.25}]
+        rect via1 [apply $ux 13.4] [expr {$y + 0.93}] [apply $ux 14.0] [expr {$y + 1.33}]
+        rect metal1 [apply $ux [expr {$col / 2 - 0.975}]] [expr {$y - 1.26}] [apply $ux 11.2] [expr {$y - 1.02}]
+        rect via1 [apply $ux 10.8] [expr {$y - 1.34}] [apply $ux 11.2] [expr {$y - 0.94}]
     }
 
-    # collector rail to its trunk, base rail to a riser
-    global y_trunk y_coarse y_fine y_sink y_gnd y_vbnh
-    set top [expr {$y_last + 3.0 + 0.3}]
+    # Collector rail out at the block's edge to its trunk; the narrow base rail
+    # lands on its coarse tap just outside the block, to keep the coarse taps light.
     if {$d < 0} {
-        rect metal2 [apply $ux 11.9] [expr {$y_first + 0.93}] [apply $ux 12.6] [expr {$y_trunk + 5.0}]
-        rect metal2 [apply $ux 10.8] [expr {$y_first - 1.34}] [apply $ux 11.5] [expr {$top + 0.7}]
+        rect metal2 [apply $ux 13.4] [expr {$y_first + 0.93}] [apply $ux 14.0] [expr {$y_trunk + 5.0}]
+        rect metal2 [apply $ux 10.8] [expr {$y_first - 1.34}] [apply $ux 11.2] [expr {$y_coarse + 0.6}]
     } else {
-        rect metal2 [apply $ux 11.9] [expr {$y_last + 1.33}] [apply $ux 12.6] [expr {-$y_trunk - 5.0}]
-        rect metal2 [apply $ux 10.8] [expr {$y_last - 0.94}] [apply $ux 11.5] [expr {-$top - 0.7}]
+        rect metal2 [apply $ux 13.4] [expr {$y_last + 1.33}] [apply $ux 14.0] [expr {-$y_trunk - 5.0}]
+        rect metal2 [apply $ux 10.8] [expr {$y_last - 0.94}] [apply $ux 11.2] [expr {-$y_coarse - 0.6}]
     }
-    rect via2 [apply $ux 10.8] [expr {$s * $top}] [apply $ux 11.5] [expr {$s * ($top + 0.7)}]
-    rect metal3 [apply $ux 9.5] [expr {$s * $top}] [apply $ux 11.5] [expr {$s * ($top + 0.8)}]
-    rect metal3 [apply $ux 9.5] [expr {$s * $top}] [apply $ux 10.3] [expr {$s * ($y_coarse + 0.6)}]
-    rect via2 [apply $ux 9.5] [expr {$s * ($y_coarse - 0.6)}] [apply $ux 10.3] [expr {$s * ($y_coarse + 0.6)}]
-    rect via1 [apply $ux 9.5] [expr {$s * ($y_coarse - 0.6)}] [apply $ux 10.3] [expr {$s * ($y_coarse + 0.6)}]
+    rect via1 [apply $ux 10.8] [expr {$s * ($y_coarse - 0.6)}] [apply $ux 11.2] [expr {$s * ($y_coarse + 0.6)}]
 
     # emitter spine to the fine tap, over its sink
     set y_end [expr {$d < 0 ? $y_first - 0.6 : $y_last + 0.6}]
