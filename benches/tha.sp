@@ -3,47 +3,65 @@ SALFA tha: track-and-hold with its clock, bias and ladder load
 * the CLK pins, biased by bias and ladder_isrc, loaded by the ladder as in the
 * converter (the fine taps carry 40 fF each, a fair equivalent of the 31
 * comparators' inputs; the followers stand between them and the T/H).
-* Figures:
-*   gain           small-signal gain in track at 100 MHz, VINP-VINN to LA-LB,
-*                  clock static high (this deck, ac analysis)
-*   bw_ghz         -3 dB bandwidth in track, clock static high (this deck)
+* Figures (scripts/tha_post.py):
+*   gain           small-signal gain in track, source EMF (VINP-VINN side) to
+*                  LA-LB, clock stopped high: a 10 mV step, settled
+*   bw_ghz         -3 dB bandwidth in track from the same step
 *   aperture_ps    CLK-pin falling edge (50 %) to the effective sampling
 *                  instant, from a 64-sample coherent sine (scripts/tha_post.py)
 *   thd_db         harmonics 2-5 of the held samples at 968.75 MHz, 2 GS/s
 *   gain_ac        held amplitude over input amplitude at 968.75 MHz
-* (ngspice's DC sweep of the whole bias and T/H fails to start: the
-* operating point comes from the pseudo-transient, which .dc does not use.)
+* Start: the macro powers up from 0 V (supplies and common modes ramp in
+* 10 ns, transient from zero with uic) with the clock stopped high, and its
+* bias settles for tpu before the clock starts. No analysis needs an
+* operating point: at fast_hot every pseudo-transient operating point from
+* 0 V stopped in the npn13G2 self-heating NaN (doc/failures.md), so the
+* track bandwidth comes from a step in this transient, not from an ac run.
 .param fclk = 2e9
 .param tedge = 30p
-.param tfall0 = {0.5/fclk}
+.param tpu = 500n
+.param tfall0 = {tpu + 0.5/fclk}
 .param nwarm = 4
 .param nsamp = 64
 .param tfirst = {tfall0 + nwarm/fclk + tedge/2}
 .param thold = 200p
 .param fin = {31/64*fclk}
 .param amp = 0.17825
+.param ttick = {tfall0 - 2n + 2.5p}
+.param tstep = {tpu - 7n}
+.param vstep = 0.01
+.param trise = 1p
 .param tstop = {tfirst + nsamp/fclk + 0.3n}
 
-Vcc VCC 0 {vdd}
-Vdl VDDL 0 {vdd_logic}
+Vcc VCC 0 pwl(0 0 10n {vdd})
+Vdl VDDL 0 pwl(0 0 10n {vdd_logic})
 Vref VREFS 0 1.2
 Rref VREFS VREF 1k
-Vt3 T3S 0 {vdd_logic}
+Vt3 T3S 0 pwl(0 0 10n {vdd_logic})
 Rt3 T3S TRIM3 200
 Rt2 TRIM2 0 200
 Rt1 TRIM1 0 200
 Rt0 TRIM0 0 200
-* input: CM VCC-0.45 V; AC (ac analysis) and sine (transient), 50 ohm a side
-Vcm VCM 0 {vdd-0.45}
-Vdp VCM NP1 dc 0
+* input: CM VCC-0.45 V, 50 ohm a side; the small step (3 ns long, before the
+* clock starts), then the sine from ttick
+Vcm VCM 0 pwl(0 0 10n {vdd-0.45})
+Vdp VCM NP1 pulse(0 {-vstep/2} {tstep} {trise} {trise} 3n 1)
 Edn NN1 VCM VCM NP1 1
-Vsp VIPS NP1 dc 0 ac 0.5 sin(0 {amp/2} {fin} 0 0 0)
-Vsn VINS NN1 dc 0 ac -0.5 sin(0 {-amp/2} {fin} 0 0 0)
+Vsp VIPS NP1 sin(0 {amp/2} {fin} {ttick} 0 0)
+Vsn VINS NN1 sin(0 {-amp/2} {fin} {ttick} 0 0)
 Rip VIPS VINP 50
 Rin VINS VINN 50
-* clock: starts high (track); static high for op, dc and ac
-Vckp CKPS 0 dc {vdd-0.2} pulse({vdd-0.2} {vdd-0.4} {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
-Vckn CKNS 0 dc {vdd-0.4} pulse({vdd-0.4} {vdd-0.2} {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+* clock: CM ramping with VCC, high (track) until tfall0
+Vckm CKM 0 pwl(0 0 10n {vdd-0.3})
+Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+* breakpoint at the sine's start, 2.5 ps off the clock's 5 ps grid
+Vtick TICK 0 pulse(0 1m {ttick} 10p 10p 0 20p)
+Rtick TICK 0 1k
+* time steps of 1 ps at most for 0.5 ns after the small step: left to the
+* truncation error, the solver stepped up to 23 ps through the response
+Vtstep TSTEPB 0 pulse(0 1m {tstep} 0.4p 0.4p 0.2p 1p 500)
+Rtstep TSTEPB 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XBIAS VCC 0 VREF VBN VBNH VCAS ILREF bias
@@ -119,10 +137,7 @@ CB29 B29 0 40f
 CB30 B30 0 40f
 CB31 B31 0 40f
 
-* bias lines: a hint for the operating point (without it the ac analysis's
-* operating point landed elsewhere: doc/failures.md)
-.nodeset v(VBN)=0.45 v(VBNH)=0.9 v(VCAS)={vdd-0.35} v(ILREF)={vdd-1.0}
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .save v(LA) v(LB) v(VINP) v(VINN) v(A16) v(B16)
 .csparam c_fclk = {fclk}
 .csparam c_tfirst = {tfirst}
@@ -130,24 +145,13 @@ CB31 B31 0 40f
 .csparam c_nsamp = {nsamp}
 .csparam c_amp = {amp}
 .csparam c_tstop = {tstop}
+.csparam c_tstep = {tstep}
+.csparam c_vstep = {vstep}
+.csparam c_trise = {trise}
 .control
-* the operating point by ngspice's pseudo-transient alone: plain Newton, gmin
-* and source stepping failed on the whole bias and T/H (doc/failures.md)
-optran 0 0 0 2n 2u 0
 * the run's parameters, written before any analysis (no scale vector)
-wrdata tha_params.txt c_fclk c_tfirst c_thold c_nsamp c_amp
-* ---- small-signal bandwidth in track
-ac dec 40 1e8 1e11
-let h = db(v(LA) - v(LB))
-meas ac h0 find h at=1e8
-let gain = 10^(h0/20)
-print gain
-let hn = h - h0
-meas ac f3db when hn=-3 fall=1
-let bw_ghz = f3db/1e9
-print bw_ghz
-* ---- coherent sine, clocked
-tran 10p $&c_tstop
+wrdata tha_params.txt c_fclk c_tfirst c_thold c_nsamp c_amp c_tstep c_vstep c_trise
+tran 10p $&c_tstop 0 1n uic
 let dho = v(LA) - v(LB)
 let dhi = v(VINP) - v(VINN)
 wrdata tha_out.txt dho dhi

@@ -12,9 +12,13 @@ import tha_post  # noqa: E402
 
 FCLK = 2e9
 FIN = 31 / 64 * FCLK
-TFIRST = 2.265e-9
+TFIRST = 5.265e-9
 THOLD = 200e-12
 AMP = 0.17825
+TSTEP = 1e-9
+VSTEP = 0.01
+TRISE = 1e-12
+TSINE = 3.5e-9
 
 
 def ideal_th(t, tap, gain=1.0, hd3=0.0, amp=AMP):
@@ -34,11 +38,26 @@ def ideal_th(t, tap, gain=1.0, hd3=0.0, amp=AMP):
     return vin, out
 
 
-def write_run(folder, tap, gain=1.0, hd3=0.0):
-    t = np.arange(0, TFIRST + 64 / FCLK + 0.3e-9, 2e-12)
+def first_order_ramp(t, tau):
+    """Unit response of a single pole tau to a ramp from 0 to 1 over TRISE at TSTEP."""
+    x = np.clip(t - TSTEP, 0, None)
+    during = (x - tau * (1 - np.exp(-x / tau))) / TRISE
+    after = 1 - tau / TRISE * (np.exp(-(x - TRISE) / tau) - np.exp(-x / tau))
+    return np.where(x < TRISE, during, after)
+
+
+def write_run(folder, tap, gain=1.0, hd3=0.0, step_gain=0.984, tau=8e-12):
+    # solver-like time axis: fine steps after the small-signal step, coarse elsewhere
+    t = np.unique(np.concatenate([
+        np.arange(0, TSTEP, 50e-12), TSTEP + np.arange(0, 50e-12, 0.2e-12),
+        TSTEP + 50e-12 + np.geomspace(1e-12, TSINE - TSTEP - 50e-12, 400),
+        np.arange(TSINE, TFIRST + 64 / FCLK + 0.3e-9, 2e-12)]))
     vin, out = ideal_th(t, tap, gain, hd3)
+    early = t < TSINE
+    vin[early] = 0.0
+    out[early] = step_gain * VSTEP * first_order_ramp(t[early], tau)
     np.savetxt(Path(folder) / "tha_out.txt", np.column_stack([t, out, t, vin]))
-    p = [FCLK, TFIRST, THOLD, 64, AMP]
+    p = [FCLK, TFIRST, THOLD, 64, AMP, TSTEP, VSTEP, TRISE]
     (Path(folder) / "tha_params.txt").write_text("".join(f" 0 {v:.9e}" for v in p) + "\n")
 
 
@@ -48,6 +67,14 @@ def test_aperture_known_answer(tmp_path, tap_ps):
     r = tha_post.measure(tmp_path)
     assert r["aperture_ps"] == pytest.approx(tap_ps, abs=0.5)
     assert r["gain_ac"] == pytest.approx(1.0, abs=0.002)
+
+
+@pytest.mark.parametrize("tau_ps", [4.0, 8.0, 30.0])
+def test_step_bandwidth_of_one_pole(tmp_path, tau_ps):
+    write_run(tmp_path, 20e-12, tau=tau_ps * 1e-12)
+    r = tha_post.measure(tmp_path)
+    assert r["bw_ghz"] == pytest.approx(1 / (2 * np.pi * tau_ps * 1e-12) / 1e9, rel=0.01)
+    assert r["gain"] == pytest.approx(0.984, abs=1e-4)
 
 
 def test_gain_factor_of_two_is_seen(tmp_path):
