@@ -18,7 +18,7 @@ SALFA adc: whole converter, 64-sample coherent sine at 31/64 fs, -1 dBFS
 * from the rising edge 1.5 periods after its falling edge; the post script
 * strobes DP/DN 2 periods plus TSTROBE after that falling edge.
 .param fclk = 2e9
-.param tap = 28.52p
+.param tap = 30.30p
 .param tstrobe = 100p
 .param nwarm = 6
 .param nsamp = 64

@@ -15,7 +15,7 @@ point) and read thold later, in the hold phase. A sine of the input
 frequency is fitted to the input pins' waveform, and one to the held
 samples at the instants t_n; the phase difference over 2*pi*fin is the
 aperture delay (effective sampling instant less t_n), wrapped to half an
-input period. Prints aperture_ps, thd_db, gain_ac.
+input period. Prints gain, bw_ghz, aperture_ps, thd_db, gain_ac.
 """
 import sys
 from pathlib import Path
