@@ -6,23 +6,47 @@
 *------------------------------------------------------------------ input pair
 * 2 mA a side, Rc*I = 0.3 V, gain 2Rc/(RE1+2re) = 1; C1A falls with VINP.
 * C1 sits at VCC-0.30 V in track, three times the 0.1 V swing a side (DR-2).
-XQ1A C1A VINP E1A GND npn13G2 Nx=4
-* Nx=4: 0.5 mA an emitter, well below the peak-fT density, low rb for the 50 ohm source
-XQ1B C1B VINN E1B GND npn13G2 Nx=4
+XQ1A1 C1A VINP E1A GND npn13G2 Nx=1
+XQ1A2 C1A VINP E1A GND npn13G2 Nx=1
+XQ1A3 C1A VINP E1A GND npn13G2 Nx=1
+XQ1A4 C1A VINP E1A GND npn13G2 Nx=1
+* 4 separate Nx=1: 0.5 mA an emitter, low rb for the 50 ohm source; one
+* Nx=4 instance is one mismatch draw a side
+XQ1B1 C1B VINN E1B GND npn13G2 Nx=1
+XQ1B2 C1B VINN E1B GND npn13G2 Nx=1
+XQ1B3 C1B VINN E1B GND npn13G2 Nx=1
+XQ1B4 C1B VINN E1B GND npn13G2 Nx=1
 XRE1 E1A E1B GND rppd w=2u l=1.84u
 * RE1 = 274 ohm: 2*Rc less 2re (26 ohm at 2 mA) for unity gain
 XRC1A VCC C1A GND rppd w=4u l=2.04u
 * Rc = 150 ohm: 0.3 V drop at 2 mA, twice and more the 0.1 V swing (DR-2)
 XRC1B VCC C1B GND rppd w=4u l=2.04u
-XMT1A E1A VBNH GND GND sg13_hv_nmos w=200u l=0.5u ng=40 as=30p ad=30p ps=240u pd=240u
-* 20 hv units = 2 mA; hv: E1 sits at 1.2-1.5 V over corners
-XMT1B E1B VBNH GND GND sg13_hv_nmos w=200u l=0.5u ng=40 as=30p ad=30p ps=240u pd=240u
+XMT1A E1A VBNH GND GND sg13_hv_nmos w=400u l=1u ng=80 as=60p ad=60p ps=480u pd=480u
+* 2 mA; hv: E1 sits at 1.2-1.5 V over corners. Four times the unit's area:
+* a split-tail mismatch lands on C1 as Rc*dI, 3.8 mV rms at 200u/0.5u
+XMT1B E1B VBNH GND GND sg13_hv_nmos w=400u l=1u ng=80 as=60p ad=60p ps=480u pd=480u
 
 *------------------------------------------------------------------ followers and hold capacitors
 * Q2 copies C1 onto the hold node H (VCC-1.14 V) while QST sinks its current.
-XQ2A VCC C1A HA GND npn13G2 Nx=4
-* Nx=4 at 2.5 mA: re about 10 ohm, tau with Ch about 6 ps in track
-XQ2B VCC C1B HB GND npn13G2 Nx=4
+XQ2A1 VCC C1A HA GND npn13G2 Nx=1
+XQ2A2 VCC C1A HA GND npn13G2 Nx=1
+XQ2A3 VCC C1A HA GND npn13G2 Nx=1
+XQ2A4 VCC C1A HA GND npn13G2 Nx=1
+XQ2A5 VCC C1A HA GND npn13G2 Nx=1
+XQ2A6 VCC C1A HA GND npn13G2 Nx=1
+XQ2A7 VCC C1A HA GND npn13G2 Nx=1
+XQ2A8 VCC C1A HA GND npn13G2 Nx=1
+* 8 separate Nx=1 at 2.5 mA: each follower dissipates about 3 mW, and its
+* self-heating spreads the area mismatch into Vbe (3.9 mV rms for 4 a side);
+* tau with Ch about 5 ps in track
+XQ2B1 VCC C1B HB GND npn13G2 Nx=1
+XQ2B2 VCC C1B HB GND npn13G2 Nx=1
+XQ2B3 VCC C1B HB GND npn13G2 Nx=1
+XQ2B4 VCC C1B HB GND npn13G2 Nx=1
+XQ2B5 VCC C1B HB GND npn13G2 Nx=1
+XQ2B6 VCC C1B HB GND npn13G2 Nx=1
+XQ2B7 VCC C1B HB GND npn13G2 Nx=1
+XQ2B8 VCC C1B HB GND npn13G2 Nx=1
 XCHA HA GND cap_cmim w=20u l=20u
 * Ch about 600 fF: the output pair's signal base current droops the held
 * difference by about 1 % over the 215 ps from sampling to latch
@@ -63,9 +87,23 @@ XCVBC VBC GND cap_cmim w=20u l=20u
 * 6.5 mA a side, RL*I = 0.325 V, gain 2RL/(RE2+2re) = 1; LA rises with VINP.
 * LA is the top of the coarse array, whose 2*IL (sunk at the coarse bottom
 * by ladder_isrc) RL carries as well.
-XQ3A K3A HA E3A GND npn13G2 Nx=8
-* Nx=8 at 6.5 mA: 0.8 mA an emitter
-XQ3B K3B HB E3B GND npn13G2 Nx=8
+XQ3A1 K3A HA E3A GND npn13G2 Nx=1
+XQ3A2 K3A HA E3A GND npn13G2 Nx=1
+XQ3A3 K3A HA E3A GND npn13G2 Nx=1
+XQ3A4 K3A HA E3A GND npn13G2 Nx=1
+XQ3A5 K3A HA E3A GND npn13G2 Nx=1
+XQ3A6 K3A HA E3A GND npn13G2 Nx=1
+XQ3A7 K3A HA E3A GND npn13G2 Nx=1
+XQ3A8 K3A HA E3A GND npn13G2 Nx=1
+* 8 separate Nx=1 at 6.5 mA: 0.8 mA an emitter
+XQ3B1 K3B HB E3B GND npn13G2 Nx=1
+XQ3B2 K3B HB E3B GND npn13G2 Nx=1
+XQ3B3 K3B HB E3B GND npn13G2 Nx=1
+XQ3B4 K3B HB E3B GND npn13G2 Nx=1
+XQ3B5 K3B HB E3B GND npn13G2 Nx=1
+XQ3B6 K3B HB E3B GND npn13G2 Nx=1
+XQ3B7 K3B HB E3B GND npn13G2 Nx=1
+XQ3B8 K3B HB E3B GND npn13G2 Nx=1
 XRE2 E3A E3B GND rppd w=6.05u l=1.84u
 * RE2 = 90.6 ohm: 2*RL less 2re (8 ohm at 6.5 mA), less 1.4 % for the
 * ladder and preamp path, whose static gain at typ is then 1.00
