@@ -1,33 +1,12 @@
-* bias: SALFA bias generator (IHP SG13G2), hand-written schematic.
-*
-* .subckt bias VCC GND VREF VBN VBNH VCAS ILREF   (doc/interfaces.md)
-*
-* Three op-amp loops, each a 5-transistor OTA (hv nMOS pair, hv pMOS mirror,
-* tail from a plain resistor, never from the loop's own output, so nothing
-* here needs a start-up circuit) driving a pMOS common-source stage, Miller
-* compensated with a series nulling resistor:
-*   loop IL : VREF across Rb (rsil, the ladder resistor's type), 125 uA;
-*             copied by MP2 -> ND -> NS, which sinks IL0/4 = 125 uA from ILREF.
-*             (An nMOS V-to-I with its source on Rb cannot sink ILREF directly:
-*             ILREF = VCC - Vsg(hv pMOS) is only 1.12 V at slow_cold.)
-*   loop IT : VREF across Rt (rppd, low TC), IT = 100 uA, mirrored 2:1 into two
-*             lv units under a wide-swing cascode (VBN, units at Vds ~0.27 V)
-*             and two diode-connected hv units (VBNH), 200 uA each.
-*   loop CAS: VCAS = VCC - 0.35 V. Reference VCR = VCC - Rc*Ic (rppd, Ic from
-*             VBNH, so 0.35 V = k*VREF*Rc/Rt); both sides shifted down one
-*             Vbe by matched npn followers into the OTA; hv pMOS pass device
-*             sources the cascode base current (0.5 mA spec, bleed 0.2 mA).
-*
-* Loop-break hook for the loop bench (benches/loop.sp): each loop's feedback
-* link into its OTA gate is a short rppd stub (w=1u l=0.5u, ~0.2 kohm: nothing
-* at a MOS gate; it adds a pole far above 10 GHz) with multiplicity m = mfb
-* (default 1). The loop bench sets mfb = 1e-12 (10^14 ohm and no capacitance:
-* open) and bridges each stub with a Tian probe (0 V source plus 0 A current
-* source), so the circuit is the same at DC and the loop gain is exact.
-*
-* Currents (typ, no VCAS load): OTA tails 3 x ~20 uA, followers 2 x ~20 uA,
-* IL loop 2 x 125 + 31 uA, IT loop 100 + 200 + 200 + 50 uA, VCR 118 uA, bleed 200 uA:
-* about 1.35 mA, plus the cascode base current drawn from VCAS.
+*==============================================================================
+* bias.spice: SALFA bias lines, ladder reference and cascode base line
+*==============================================================================
+* Each loop's feedback link into its OTA gate is a short rppd stub (about
+* 0.2 kohm at a MOS gate) with m = mfb. The loop bench sets mfb = 1e-12 to
+* open it and bridges the stub with a Tian probe, so the loop gain is exact
+* and the circuit is unchanged at DC.
+* The OTA tails come from plain resistors, never from the loops' own outputs,
+* so no loop needs a start-up circuit.
 
 .subckt bias VCC GND VREF VBN VBNH VCAS ILREF mfb=1
 
@@ -38,20 +17,28 @@ XA1a d1a fb1g t1 GND sg13_hv_nmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41u pd=41u
 * feedback link: a 0.2 kohm rppd stub into the gate (mfb: the loop bench's break point)
 XWR1 fb1 fb1g GND rppd w=1u l=0.5u m={mfb}
 XA1b o1  VREF t1 GND sg13_hv_nmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41u pd=41u
-* mirror load, 2.5 uA/um at l=2u: the same density as MP1/MP2 (no systematic offset)
+* mirror load, 2.5 uA/um at l=2u: near the density of MP1/MP2 (3.1 uA/um)
 XA1c d1a d1a VCC VCC sg13_hv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XA1d o1  d1a VCC VCC sg13_hv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 * tail resistor: (1.2 V - Vgs)/R = 0.41..0.56 V / 23 k = 18..24 uA over corners
 XRT1 t1 GND GND rppd w=1u l=88u
-* V-to-I: MP1 carries VREF/Rb = 125 uA, 12.5x the load device
+* V-to-I: MP1 carries VREF/Rb less the supply share RS, about 157 uA
 XMP1 fb1 o1 VCC VCC sg13_hv_pmos w=50u l=2u ng=10 as=17p ad=17p ps=101u pd=101u
-* Rb = 9.6 kohm rsil (7 ohm/sq): VREF/Rb = IL0/4
-XRB fb1 GND GND rsil w=1u l=1397.6u
+* Rb = 7.13 kohm rsil (7 ohm/sq): VREF/Rb = 168 uA, of which 43 uA (RS and
+* MTI) is taken off again before ILREF, so ILREF = IL0/4
+XRB fb1 GND GND rsil w=1u l=1038.3u
+* Full-scale drift: the gain from the input to LA/LB falls about 1000 ppm/K
+* (its stages' re = Vt/I, and the output amplifier twice as fast as its re
+* explains) and 6.6 %/V of VCC, while IL*R from VREF/Rb alone holds still. Two rppd-based currents are therefore taken
+* off IL: RS, (VCC - VREF)/RS = 10.7 uA into FB1, and MTI, 0.325*IT out of
+* ILREF. Against the rsil ladder they rise 2930 ppm/K, so IL*R falls
+* 0.346*2930 = 1010 ppm/K, and RS takes 6.6 %/V off it with VCC.
+XRS VCC fb1 GND rppd w=1u l=468u
 * Miller compensation, Cc 1.6 pF (cmim 33x33 um) with Rz = 3 k nulling resistor
 XCC1 o1 zc1 cap_cmim w=33u l=33u
 XRZ1 zc1 fb1 GND rppd w=1u l=11.5u
 * copy: MP2 = MP1 into ND, a wide-swing cascoded hv nMOS diode; NS, ND's twin
-* under the same cascode bias, sinks 125 uA from ILREF. Both mains sit at
+* under the same cascode bias, sinks 157 uA from ILREF. Both mains sit at
 * Vds ~0.4 V whatever ILREF is (1.1..1.7 V over corners): no output-conductance
 * error (an uncascoded NS ran 1.5 % high at fast_hot)
 XMP2 nd1 o1 VCC VCC sg13_hv_pmos w=50u l=2u ng=10 as=17p ad=17p ps=101u pd=101u
@@ -59,8 +46,8 @@ XND1 xnd nd1 GND GND sg13_hv_nmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=81u pd=81
 XNC1 nd1 vcb xnd GND sg13_hv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=81u pd=81u
 XNS1 xns nd1 GND GND sg13_hv_nmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=81u pd=81u
 XNC2 ILREF vcb xns GND sg13_hv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=81u pd=81u
-* VCB = Vgs(cascode density) + 31 uA * 12.8 k: MP3 = MP1/4 into a 10u/1u hv diode
-XMP3 vcb o1 VCC VCC sg13_hv_pmos w=12.5u l=2u ng=5 as=4.3p ad=4.3p ps=26u pd=26u
+* VCB = Vgs(cascode density) + 31 uA * 12.8 k: MP3 = MP1/5 into a 10u/1u hv diode
+XMP3 vcb o1 VCC VCC sg13_hv_pmos w=10u l=2u ng=4 as=3.4p ad=3.4p ps=21u pd=21u
 XNB1 vcb vcb nvb GND sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21u pd=21u
 XRB1 nvb GND GND rppd w=1u l=49.7u
 XW1 ILREF GND cparasitic c=20f
@@ -87,6 +74,9 @@ XDN1 xbn VBN GND GND sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=21
 XDN2 xbn VBN GND GND sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=21u
 XDNC VBN vcbn xbn GND sg13_lv_nmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=81u pd=81u
 * VCBN = Vgs(cascode density, 5 uA/um) + 50 uA * 5.4 k: MT4 = IT/2
+* MTI: 32.5 uA into ILREF (0.325 of MT1, same Vsd within 0.2 V), so the
+* ladder_isrc diode takes 157 - 32.5 = 125 uA
+XMTI ILREF o2 VCC VCC sg13_hv_pmos w=13u l=2u ng=4 as=4.4p ad=4.4p ps=27u pd=27u
 XMT4 vcbn o2 VCC VCC sg13_hv_pmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41u pd=41u
 XDNB vcbn vcbn nvn GND sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=21u
 XRNB nvn GND GND rppd w=1u l=21u
@@ -112,18 +102,22 @@ XFA VCC fsag sa GND npn13G2 Nx=1
 XWR3 VCAS fsag GND rppd w=1u l=0.5u m={mfb}
 XRFA sa GND GND rppd w=1u l=215u
 * OTA A3: sa (VCAS side) on the diode side, sr on the output side
-XA3a d3a sa t3 GND sg13_hv_nmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41u pd=41u
-XA3b o3  sr t3 GND sg13_hv_nmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41u pd=41u
-XA3c d3a d3a VCC VCC sg13_hv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XA3d o3  d3a VCC VCC sg13_hv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-* tail: inputs at VCC-0.35-Vbe (~1.35 V typ): 25 k gives ~20 uA typ
-XRT3 t3 GND GND rppd w=1u l=97u
-* pass device: 0.7 mA at Vsd 0.35 V (Vsg 0.89 V at 0.5 mA typ)
-XMPP VCAS o3 VCC VCC sg13_hv_pmos w=200u l=0.5u ng=20 as=68p ad=68p ps=402u pd=402u
-* Miller compensation from VCAS to the pass gate, Cc 5 pF: with the 200 uA bleed
-* it keeps >= 45 deg with 10..100 pF on the VCAS line (1.6 pF and 100 uA gave
-* 34 deg with 50 pF at fast_hot)
-XCC3 o3 zc3 cap_cmim w=58u l=58u
+XA3a d3a sa t3 GND sg13_hv_nmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=121u pd=121u
+XA3b o3  sr t3 GND sg13_hv_nmos w=60u l=2u ng=12 as=20.4p ad=20.4p ps=121u pd=121u
+XA3c d3a d3a VCC VCC sg13_hv_pmos w=12u l=2u ng=3 as=4.1p ad=4.1p ps=25u pd=25u
+XA3d o3  d3a VCC VCC sg13_hv_pmos w=12u l=2u ng=3 as=4.1p ad=4.1p ps=25u pd=25u
+* tail: inputs at VCC-0.35-Vbe (~1.35 V typ): 8.4 k gives ~60 uA typ. The
+* pass gate slews at tail/Cc after the supply ramp: at 20 uA VCAS sagged
+* 0.72 V below VCC while the tails came up (T/H cascode Q4B at 1.502 V,
+* stress bench, slow_cold)
+XRT3 t3 GND GND rppd w=3u l=97u
+* pass device: 1.4 mA at Vsd 0.35 V; twice the steady load, so it carries the
+* tails' base currents as they come up with little more gate drive
+XMPP VCAS o3 VCC VCC sg13_hv_pmos w=400u l=0.5u ng=40 as=136p ad=136p ps=804u pd=804u
+* Miller compensation from VCAS to the pass gate, Cc 6.9 pF: with the 200 uA
+* bleed it keeps >= 45 deg with 10..100 pF on the VCAS line (1.6 pF and 100 uA
+* gave 34 deg with 50 pF at fast_hot; 5 pF with the 60 uA tail gave 45.7 deg)
+XCC3 o3 zc3 cap_cmim w=68u l=68u
 XRZ3 zc3 VCAS GND rppd w=1u l=11.5u
 * bleed 200 uA (10.8 k) keeps the pass device's gm up with no base current
 XRBL VCAS GND GND rppd w=1u l=41.4u

@@ -100,3 +100,53 @@ def test_outside_signoff_it_fails_with_a_message():
     res = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_bench.py")],
                          capture_output=True, text=True, env=env)
     assert res.returncode != 0 and "SIGNOFF_HEADER" in res.stderr
+
+
+TOP = """* top
+.subckt salfa_adc VCC GND VIN VREF DP0 DN0 TRIM0
+XBIAS VCC GND VREF VBN ILREF bias
+XCMP VCC GND VIN TAP T1P T1N VBN
++ comparator
+XENC VCC GND T1P T1N
++ DP0 DN0 VBN encoder
+XC2C VCC GND DP0 DN0 Q0 VBN cml2cmos
+XISRC VCC ILREF TRIM0 TAP isrc
+XWT1P T1P GND cparasitic c=20f
+XWQ0 Q0 GND cparasitic c=15f
+.ends salfa_adc
+"""
+
+
+def test_front_end_drops_the_back_end_and_its_loads():
+    text, ports = tb.front_end(TOP)
+    assert ports == ["VCC", "GND", "VIN", "VREF", "TRIM0"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt salfa_front VCC GND VIN VREF TRIM0"
+    assert lines[-1] == ".ends salfa_front"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert names == ["XBIAS", "XCMP", "XISRC", "XWT1P"]
+    assert "XCMP VCC GND VIN TAP T1P T1N VBN comparator" in lines
+
+
+def test_front_end_of_the_macro():
+    text, ports = tb.front_end(tb.TOP.read_text())
+    assert ports == ["VCC", "VDDL", "GND", "VINP", "VINN", "CLKP", "CLKN", "VREF",
+                     "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert all(f"XC{k}" in names for k in range(1, 32))
+    assert {"XBIAS", "XISRC", "XCLK", "XTHA", "XLAD"} <= set(names)
+    assert not {"XENC", "XC2C"} & set(names)
+    assert not [n for n in names if n.startswith("XWQ")]
+
+
+@pytest.mark.parametrize("cut", ["XENC", "XC2C", ".subckt", ".ends"])
+def test_front_end_refuses_a_garbled_top_level(cut):
+    garbled = "\n".join(line for line in TOP.splitlines() if not line.startswith(cut))
+    with pytest.raises(tb.TrimError):
+        tb.front_end(garbled)
+
+
+def test_deck_instantiates_the_front_end():
+    text = tb.deck(HEADER, "cells.spice", [8], 2.5, 1.2, ports=["VCC", "GND", "VIN"])
+    assert "XADC VCC 0 VIN salfa_front" in text
+    assert ".include front_end.spice" in text
