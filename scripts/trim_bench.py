@@ -3,13 +3,12 @@
 
 Run by signoff once for each corner and mismatch sample, in $SIGNOFF_DIR,
 with $SIGNOFF_HEADER (models, seed, temperature, supplies of the corner) and
-$SIGNOFF_NETLIST (the cells). The front end of the macro (cells/salfa_adc.spice
-less the encoder and the CML-to-CMOS converters, which no threshold sees) is
+$SIGNOFF_NETLIST (the cells). The whole macro (cells/salfa_adc.spice) is
 simulated with its clock stopped high (the T/H tracks), and the input ramped
-through the thresholds of comparators 1 and 31: a threshold is the input at
-which that comparator's preamplifier output crosses zero. Full scale is
-FS = (th31 - th1) * 32/30 (the thresholds are 30 LSB apart), and the
-full-scale error is (FS - 400 mV) / 12.5 mV.
+slowly through the thresholds of comparators 1 and 31: a threshold is the
+input at which that comparator's preamplifier output crosses zero. Full
+scale is FS = (th31 - th1) * 32/30 (the thresholds are 30 LSB apart), and
+the full-scale error is (FS - 400 mV) / 12.5 mV.
 
 The trim follows the datasheet's tester procedure (review case 1 of the
 second reading: a code searched at each corner's own temperature would hide
@@ -35,8 +34,6 @@ FS_V = 0.4
 LSB_V = 0.0125
 RESET_CODE = 8
 TESTER = {"temp": 27.0, "vdd": 2.5, "vdd_logic": 1.2}
-TOP = ROOT / "cells" / "salfa_adc.spice"
-BACK_END = ("XENC", "XC2C")
 # windows of the differential input around the two end thresholds (V):
 # full scale moves +-12.5 % with the code and a few % with process
 SWEEP_LO = (-0.235, -0.145)
@@ -50,56 +47,6 @@ WINDOW_NS = 2 * SETTLE_NS + 2 * RAMP_NS + 1 + 9 + SETTLE_CODE_NS
 
 class TrimError(Exception):
     pass
-
-
-def statements(lines):
-    """SPICE statements of a netlist, each with its continuation lines joined."""
-    out = []
-    for line in lines:
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.rstrip())
-    return out
-
-
-def front_end(top):
-    """The top level without the back end: (subckt text, its ports).
-
-    The encoder and the CML-to-CMOS converters are dropped, then every
-    wire load left on a net that nothing else uses, and the ports that no
-    remaining instance uses.
-    """
-    body = statements(top.splitlines())
-    heads = [i for i, s in enumerate(body) if s.lower().startswith(".subckt salfa_adc ")]
-    ends = [i for i, s in enumerate(body) if s.lower().startswith(".ends")]
-    if len(heads) != 1 or not ends or ends[-1] < heads[0]:
-        raise TrimError("top level: no single .subckt salfa_adc ... .ends")
-    ports = body[heads[0]].split()[2:]
-    cards = [s for s in body[heads[0] + 1:ends[-1]] if s.strip() and not s.startswith("*")]
-    names = [c.split()[0].upper() for c in cards]
-    for name in BACK_END:
-        if name not in names:
-            raise TrimError(f"top level: no instance {name}")
-    kept = [c for c in cards if c.split()[0].upper() not in BACK_END]
-
-    def nets(card):
-        return [w for w in card.split()[1:] if "=" not in w][:-1]
-
-    while True:
-        uses = {}
-        for c in kept:
-            for n in set(nets(c)):
-                uses[n] = uses.get(n, 0) + 1
-        dangling = [c for c in kept if "cparasitic" in c.split()
-                    and any(uses[n] == 1 and n != "GND" for n in nets(c))]
-        if not dangling:
-            break
-        kept = [c for c in kept if c not in dangling]
-    used = {n for c in kept for n in nets(c)}
-    inner = [p for p in ports if p in used]
-    text = "\n".join([".subckt salfa_front " + " ".join(inner)] + kept + [".ends salfa_front"]) + "\n"
-    return text, inner
 
 
 def with_conditions(header, temp, vdd, vdd_logic):
@@ -127,10 +74,10 @@ def schedule(codes):
     return [POWER_UP_NS + k * WINDOW_NS for k in range(len(codes))]
 
 
-def deck(header, netlist, codes, vdd, vdd_logic, front="front_end.spice", ports=None):
+def deck(header, netlist, codes, vdd, vdd_logic):
     """A deck that prints fs_<code> for each code, from slow input ramps.
 
-    The front end powers up from 0 V (VCC and VDDL ramp in 10 ns, transient from
+    The macro powers up from 0 V (VCC and VDDL ramp in 10 ns, transient from
     zero: uic) with the clock stopped high, so the T/H tracks. After
     POWER_UP_NS, for each code in turn, the differential input rests at the
     low end of the first window, ramps through it in RAMP_NS, steps to the
@@ -138,14 +85,14 @@ def deck(header, netlist, codes, vdd, vdd_logic, front="front_end.spice", ports=
     ladder and preamp lag (about 0.1 mV) is the same at both thresholds and
     drops out of their difference. The TRIM pins step to the next code
     SETTLE_CODE_NS before its window. One run is one mismatch draw.
-    The operating point of the front end fails in ngspice (the kit's HBT
-    self-heating returns NaN from the first Newton step, and gmin stepping,
-    source stepping and the pseudo-transient with or without a supply ramp
-    all stop), and .dc cannot start without one, so the thresholds come
-    from this power-up and the ramps rather than from a DC sweep.
+    The operating point fails in ngspice (the kit's HBT self-heating returns
+    NaN from the first Newton step, and gmin stepping, source stepping and
+    the pseudo-transient with or without a supply ramp all stop), and .dc
+    cannot start without one, so the thresholds come from this power-up and
+    the ramps rather than from a DC sweep. The macro stays whole: without
+    the encoder and the CML-to-CMOS converters the run is no faster, and
+    one such run stopped in its power-up (slow_cold at 85 C, sample 3).
     """
-    ports = ports or front_end(TOP.read_text())[1]
-    pins = " ".join("0" if p == "GND" else p for p in ports)
     starts = schedule(codes)
     t_end = starts[-1] + WINDOW_NS
     lo1, hi1 = (v / 2 for v in SWEEP_LO)
@@ -180,7 +127,7 @@ def deck(header, netlist, codes, vdd, vdd_logic, front="front_end.spice", ports=
     return f"""SALFA trim: full scale from the end thresholds
 {header}
 .include {netlist}
-.include {front}
+.include {ROOT}/cells/salfa_adc.spice
 Vcc VCC 0 pwl(0 0 10n {vdd:g})
 Vdl VDDL 0 pwl(0 0 10n {vdd_logic:g})
 Vref VREFS 0 1.2
@@ -207,7 +154,8 @@ Vckn CLKN 0 pwl(0 0 10n {vdd - 0.4:g})
 * so that every latch regenerates from its balanced start (benches/adc.sp)
 Vpu PU 0 pulse(0 1m 50p 0.5n 0.5n 0.5n 2n 50)
 Rpu PU 0 1k
-XADC {pins} salfa_front
+XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
++ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 salfa_adc
 .options method=gear reltol=1e-4 klu
 .save v(NP1) v(NN1) v(xadc.xc1.pp) v(xadc.xc1.pn) v(xadc.xc31.pp) v(xadc.xc31.pn)
 .control
@@ -241,13 +189,12 @@ def predicted_code(fs_at_reset):
     return min(15, max(0, round((il_rel - 0.875) * 60)))
 
 
-def search(header, netlist, ports=None):
+def search(header, netlist):
     """The tester's trim: full scale at the reset code, at 27 C and 2.5 V, and
     the code that the trim law (IL proportional to 0.875 + n/60) predicts
     nearest 400 mV from it."""
     tester = with_conditions(header, **TESTER)
-    fs = run("tester", deck(tester, netlist, [RESET_CODE], TESTER["vdd"], TESTER["vdd_logic"],
-                            ports=ports))
+    fs = run("tester", deck(tester, netlist, [RESET_CODE], TESTER["vdd"], TESTER["vdd_logic"]))
     if RESET_CODE not in fs:
         raise TrimError("no full scale at the reset code")
     return predicted_code(fs[RESET_CODE]), fs
@@ -262,13 +209,11 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
-        text, ports = front_end(TOP.read_text())
-        Path("front_end.spice").write_text(text)
-        code, tester_fs = search(header, netlist, ports)
+        code, tester_fs = search(header, netlist)
         vdd, vdd_logic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LOGIC"])
         corner = with_conditions(header, float(os.environ["SIGNOFF_TEMP"]), vdd, vdd_logic)
         codes = [RESET_CODE] if code == RESET_CODE else [RESET_CODE, code]
-        at_corner = run("corner", deck(corner, netlist, codes, vdd, vdd_logic, ports=ports))
+        at_corner = run("corner", deck(corner, netlist, codes, vdd, vdd_logic))
         if RESET_CODE not in at_corner or code not in at_corner:
             raise TrimError("no full scale at the corner")
     except TrimError as exc:
