@@ -38,9 +38,9 @@ TESTER = {"temp": 27.0, "vdd": 2.5, "vdd_logic": 1.2}
 # full scale moves +-12.5 % with the code and a few % with process
 SWEEP_LO = (-0.235, -0.145)
 SWEEP_HI = (0.145, 0.235)
-POWER_UP_NS = 500      # bias loops and VCAS settle in about 0.25-0.45 us (startup bench)
+POWER_UP_NS = 350      # full scale within 0.002 LSB of its value at 1 us from 310 ns on (typ)
 SETTLE_NS = 10
-RAMP_NS = 90
+RAMP_NS = 90           # a 20 ns ramp reads full scale 0.035 LSB higher (thermal lag)
 SETTLE_CODE_NS = 50    # a TRIM step settles well inside this (a small change of IL)
 WINDOW_NS = 2 * SETTLE_NS + 2 * RAMP_NS + 1 + 9 + SETTLE_CODE_NS
 
@@ -85,9 +85,13 @@ def deck(header, netlist, codes, vdd, vdd_logic):
     ladder and preamp lag (about 0.1 mV) is the same at both thresholds and
     drops out of their difference. The TRIM pins step to the next code
     SETTLE_CODE_NS before its window. One run is one mismatch draw.
-    (A pseudo-transient operating point of the whole macro, which starts
-    every node at 0 V with the supplies at full value, failed here: the
-    power-up is both the physical start and the robust one.)
+    The operating point fails in ngspice (the kit's HBT self-heating returns
+    NaN from the first Newton step, and gmin stepping, source stepping and
+    the pseudo-transient with or without a supply ramp all stop), and .dc
+    cannot start without one, so the thresholds come from this power-up and
+    the ramps rather than from a DC sweep. The macro stays whole: without
+    the encoder and the CML-to-CMOS converters the run is no faster, and
+    one such run stopped in its power-up (slow_cold at 85 C, sample 3).
     """
     starts = schedule(codes)
     t_end = starts[-1] + WINDOW_NS
