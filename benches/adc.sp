@@ -1,24 +1,17 @@
 SALFA adc: whole converter, 64-sample coherent sine at 31/64 fs, -1 dBFS
-* Whole converter on transistors (cells/salfa_adc.spice). Figures:
-*   power_mw     both supplies, mean over the counted window (this deck)
-*   enob, code_errors   from scripts/adc_post.py, which reads adc_out.txt
-*                and adc_params.txt written below.
-* Stimulus (architecture: ENOB): coherent input at 31/64 fclk, -1 dBFS =
-* 178.25 mV peak differential, CM VCC-0.45 V, 50 ohm a side. The input
-* phase is stated once: the sine crosses zero rising at the 50 % point of
-* the first counted falling CLK edge plus the typical aperture delay TAP,
-* the CLK-pin-to-sampling-instant delay measured by the tha bench at
-* typical (run: signoff sim signoff/salfa.toml tha --corner typ). It is the
-* same at every corner and is never tuned for a figure.
-* Start: the macro powers up from 0 V (VCC, VDDL, the input and clock common
-* modes ramp in 10 ns; transient from zero, uic) with the clock stopped high,
-* and its bias loops settle for tpu = 500 ns (startup bench: about 0.25 us).
-* Clock: CML 400 mVppd, CM VCC-0.3 V, 30 ps edges, 50 ohm a side; CLK
-* starts at tpu, high (track), and its falling edges sample. Latency: sample n is on DP/DN
-* from the rising edge 1.5 periods after its falling edge; the post script
-* strobes DP/DN 2 periods plus TSTROBE after that falling edge.
+* ------------------------------------------------------------------------------
+* adc.sp  whole converter, coherent sine, trimmed
+* ------------------------------------------------------------------------------
+* The input phase is stated once: the sine crosses zero rising at the 50 %
+* point of the first counted falling CLK edge plus tap, the typical aperture
+* delay from the tha run at typ. It is the same at every corner and is never
+* tuned for a figure. scripts/adc_bench.py runs this deck with {trim} set to
+* the code the tester's trim finds for the same part at 27 C and 2.5 V.
+* Sample n is on DP/DN from the rising edge 1.5 periods after its falling
+* edge; scripts/adc_post.py strobes 2 periods plus tstrobe after that edge.
 .param fclk = 2e9
-.param tap = 30.30p
+.param trim = 8
+.param tap = 39.93p
 .param tstrobe = 100p
 .param nwarm = 6
 .param nsamp = 64
@@ -40,12 +33,15 @@ Vdl VDDL 0 pwl(0 0 10n {vdd_logic})
 * VREF: the host's 1.2 V bandgap through 1 kohm
 Vref VREFS 0 1.2
 Rref VREFS VREF 1k
-* TRIM = 8 (reset code) from 1.2 V CMOS drivers (about 200 ohm)
-Vt3 T3S 0 pwl(0 0 10n {vdd_logic})
+* TRIM pins from 1.2 V CMOS drivers (about 200 ohm), bit b of {trim}
+Vt3 T3S 0 pwl(0 0 10n {vdd_logic*(floor(trim/8) - 2*floor(trim/16))})
+Vt2 T2S 0 pwl(0 0 10n {vdd_logic*(floor(trim/4) - 2*floor(trim/8))})
+Vt1 T1S 0 pwl(0 0 10n {vdd_logic*(floor(trim/2) - 2*floor(trim/4))})
+Vt0 T0S 0 pwl(0 0 10n {vdd_logic*(trim - 2*floor(trim/2))})
 Rt3 T3S TRIM3 200
-Rt2 TRIM2 0 200
-Rt1 TRIM1 0 200
-Rt0 TRIM0 0 200
+Rt2 T2S TRIM2 200
+Rt1 T1S TRIM1 200
+Rt0 T0S TRIM0 200
 * input: CM VCC-0.45 V (ramping with VCC), 50 ohm a side, sine at the source
 * from tsin, 2 ns before the clock starts. A sine source sets no breakpoint at
 * its delay, so it starts on Vtick's: begun inside a 1 ns step, it moved the

@@ -34,7 +34,7 @@ SALFA step: hold-to-latch error of T/H, ladder and preamps, alternating full-sca
 .param tedge  = 30p
 .param tpu    = 500n
 .param tfall0 = {tpu + 0.5/fclk}
-.param tap    = 30.30p
+.param tap    = 39.93p
 .param nwarm  = 8
 .param ncount = 6
 .param vstep  = 0.18

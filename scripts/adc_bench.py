@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# adc_bench.py  whole converter, trimmed as the tester trims it
+# ------------------------------------------------------------------------------
+"""Command bench: the trim code at 27 C and 2.5 V, then benches/adc.sp.
+
+Run by signoff once for each corner and sample, in $SIGNOFF_DIR, with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. The part keeps the code of the
+datasheet's trim procedure (scripts/trim_bench.py, the same mismatch draw),
+so the converter is judged as it is shipped. Prints trim_code, power_mw,
+enob and code_errors; exits 1 when a simulation or a measurement fails.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import adc_post  # noqa: E402
+import salfa_meas as m  # noqa: E402
+import trim_bench  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "adc.sp"
+
+
+def adc_deck(header, netlist, code, fclk=None):
+    """benches/adc.sp under the corner's header, with TRIM set to code.
+
+    The header's parameters come first and ngspice keeps the first
+    definition of a parameter, as in a signoff deck run."""
+    title, body = DECK.read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    clock = f".param fclk={fclk}\n" if fclk else ""
+    return f"{title}\n{header}\n{clock}.param trim={code}\n.include {netlist}\n{body}"
+
+
+def power_mw(text):
+    """power_mw as the deck prints it; a missing value is an error."""
+    found = re.findall(r"^\s*power_mw\s*=\s*([-+0-9.eE]+)", text, flags=re.M)
+    if not found:
+        raise m.MeasureError("the adc deck printed no power_mw")
+    return float(found[-1])
+
+
+def main():
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(var):
+            print(f"adc_bench: {var} is not set (run it from signoff)", file=sys.stderr)
+            return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    os.chdir(folder)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # tester's trim, same part
+    try:
+        code, _ = trim_bench.search(header, netlist)
+    except trim_bench.TrimError as exc:
+        print(f"adc_bench: trim: {exc}", file=sys.stderr)
+        return 1
+
+    # conversion at the corner
+    Path("adc.sp").write_text(adc_deck(header, netlist, code, os.environ.get("SIGNOFF_FCLK")))
+    res = subprocess.run(["ngspice", "-b", "adc.sp"], capture_output=True, text=True)
+    Path("adc.log").write_text(res.stdout + res.stderr)
+    stopped = re.search(r"timestep too small|simulation\(s\) aborted|^\s*error", res.stdout + res.stderr,
+                        flags=re.M | re.I)
+    if res.returncode != 0 or stopped:
+        print("adc_bench: ngspice failed on adc.sp (see adc.log)", file=sys.stderr)
+        return 1
+    try:
+        power = power_mw(res.stdout)
+        result = adc_post.measure(folder)
+    except m.MeasureError as exc:
+        print(f"adc_bench: {exc}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {code}")
+    print(f"power_mw = {power:.4f}")
+    return adc_post.report(result)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
