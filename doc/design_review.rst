@@ -173,7 +173,9 @@ says otherwise, and each names its bench and corner.
      - medium
      - Register benches/comparator_tran.sp with a row on resolving 0.1 LSB
        within the half period at every corner.
-     - Not registered yet (issue of the corners).
+     - project row comparator_decision (comparator_tran bench): +-1 mV
+       inputs, each the opposite sign of the last, read 240 ps after the
+       latch edge at half the full swing or more. RESULT_R7
    * - R-8
      - The test path reads a word that changes under TCK.
      - high
@@ -195,7 +197,12 @@ says otherwise, and each names its bench and corner.
      - medium
      - At least 3 contacts a fine head, coarse heads sized at TRIM = 15 and
        0 C, the follower rail on Metal2 or above.
-     - The ladder layout and its DRC (not drawn yet, signoff/pending).
+     - layout/ladder.tcl: 6 contacts on every fine and coarse rsil head
+       (rated 1.8 mA against 0.61 and 1.22 mA at TRIM = 15 and 0 C), the VCF
+       trunks on Metal2 at 5 um (6.75 mA each, rated 10 mA), the GND buses
+       on Metal1 at 8 um (6.75 mA, rated 8 mA). signoff/ladder.toml: DRC 0
+       errors, LVS match, SIGNOFF PASS. The planted fault (VCF trunks on
+       Metal1) is caught by LVS.
    * - R-12
      - Stage time constants that each meet the budget can still leave the
        gain loss.
@@ -210,7 +217,9 @@ says otherwise, and each names its bench and corner.
      - medium
      - Coarse Elmore at most 45 ps, coarse arrays with their own current if
        needed, 3 contacts a fine head.
-     - ladder_settle, the ladder layout (not drawn yet).
+     - ladder_settle (extracted ladder), and the layout's contacts as in
+       R-11. The coarse arrays keep IL and 2R segments; their extracted
+       taps carry 19.6 fF of wiring each.
    * - R-14
      - Test-mode entry counts a word never loaded, and cml2cmos feeds
        mid-rail levels to the logic in mission mode.

@@ -28,12 +28,19 @@ DECK = ROOT / "benches" / "adc.sp"
 def adc_deck(header, netlist, code, fclk=None):
     """benches/adc.sp under the corner's header, with TRIM set to code.
 
-    The header's parameters come first and ngspice keeps the first
-    definition of a parameter, as in a signoff deck run."""
+    ngspice keeps the last definition of a parameter, so the header's
+    parameters, the row's clock rate and the code are given again after the
+    deck's own defaults, as signoff does for a deck bench."""
     title, body = DECK.read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT))
-    clock = f".param fclk={fclk}\n" if fclk else ""
-    return f"{title}\n{header}\n{clock}.param trim={code}\n.include {netlist}\n{body}"
+    body = body.replace("$ROOT", str(ROOT)).rstrip()
+    if not body.lower().endswith(".end"):
+        raise m.MeasureError(f"{DECK} does not end with .end")
+    params = [ln for ln in header.splitlines() if ln.strip().lower().startswith(".param")]
+    if fclk:
+        params.append(f".param fclk={fclk}")
+    params.append(f".param trim={code}")
+    tail = "\n".join(params)
+    return f"{title}\n{header}\n.include {netlist}\n{body[:-4]}{tail}\n.end\n"
 
 
 def power_mw(text):

@@ -12,20 +12,26 @@ import salfa_meas as m  # noqa: E402
 HEADER = ".temp 0\n.param vdd=2.375\n.param vdd_logic=1.14"
 
 
-def test_deck_sets_the_code_ahead_of_the_default():
+def last_value(text, name):
+    """The value ngspice uses: the last .param definition of name."""
+    found = [ln.split("=", 1)[1].strip() for ln in text.splitlines()
+             if ln.replace(" ", "").lower().startswith(f".param{name}=")]
+    return found[-1]
+
+
+def test_code_overrides_the_deck_default():
     text = ab.adc_deck(HEADER, "/run/cells.spice", 11)
+    assert last_value(text, "trim") == "11"
+    assert last_value(text, "vdd") == "2.375"
     lines = text.splitlines()
-    assert lines[0].startswith("SALFA adc")
-    first = lines.index(".param trim=11")
-    default = next(i for i, ln in enumerate(lines) if ln.replace(" ", "") == ".paramtrim=8")
-    assert lines.index(".param vdd=2.375") < first < default
+    assert lines[0].startswith("SALFA adc") and lines[-1] == ".end"
     assert "$ROOT" not in text and f".include {ROOT}/cells/salfa_adc.spice" in text
     assert lines.index(".include /run/cells.spice") < lines.index(f".include {ROOT}/cells/salfa_adc.spice")
 
 
 @pytest.mark.parametrize("code", [0, 15])
 def test_deck_takes_either_end_code(code):
-    assert f".param trim={code}" in ab.adc_deck(HEADER, "x.spice", code).splitlines()
+    assert last_value(ab.adc_deck(HEADER, "x.spice", code), "trim") == str(code)
 
 
 def test_power_is_the_printed_value():
@@ -39,9 +45,8 @@ def test_missing_or_garbled_power_fails(out):
         ab.power_mw(out)
 
 
-def test_clock_rate_of_a_row_comes_first():
-    lines = ab.adc_deck(HEADER, "x.spice", 8, "3000000000.0").splitlines()
-    first = lines.index(".param fclk=3000000000.0")
-    default = next(i for i, ln in enumerate(lines) if ln.replace(" ", "") == ".paramfclk=2e9")
-    assert first < default
-    assert not any(ln.startswith(".param fclk=") for ln in ab.adc_deck(HEADER, "x.spice", 8).splitlines())
+def test_clock_rate_of_a_row_overrides_the_default():
+    assert last_value(ab.adc_deck(HEADER, "x.spice", 8, "3000000000.0"), "fclk") == "3000000000.0"
+    assert last_value(ab.adc_deck(HEADER, "x.spice", 8), "fclk") == "2e9"
+    header = HEADER + "\n.param fclk=3000000000.0"
+    assert last_value(ab.adc_deck(header, "x.spice", 8), "fclk") == "3000000000.0"

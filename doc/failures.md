@@ -54,6 +54,61 @@ found by hand analysis of the levels before simulation.
   6.19 to 6.69 mV. Capacitors from THP to HA and HB cut it to 36 mV but
   raised the tap error to 7.54 mV. Neither was kept.
 
+- **Code errors with mismatch came from the converter's offset, not from
+  full scale** (adc bench, typ sample 2: 24 codes more than 1 LSB off, 1 to
+  2 LSB low everywhere on the sine). The trimmed run of that part kept code
+  8 (full scale 402.6 mV at 27 C) and still had 24 errors. Zero-input runs
+  of the front end (bias, ladder_isrc, clkbuf, tha, ladder; power-up
+  transient, typ, seeds 1 to 8) put A16-B16 at 10.4 mV rms: C1 9 mV, the
+  hold followers 8 mV more and LA-LB -17.7 mV for seed 2. With one class of
+  mismatch at a time, after splitting the pairs: the input pair's hv tails
+  3.8 mV rms (at C1), the hold followers Q2 3.9 mV, the output pair Q3
+  3.4 mV and the resistors 1.9 mV. Cause: each T/H pair device was one
+  Nx=4 or Nx=8 instance, one mismatch draw a side, at high power (each
+  hold follower dissipates about 3 mW, so self-heating spreads the area
+  mismatch into Vbe), and the split-tail input stage turns tail mismatch
+  into offset at C1. Fix: Q1 as 4, Q2 as 8 and Q3 as 8 separate Nx=1
+  instances, the input tails at four times the area (400u/1u): 4.4 mV rms
+  over seeds 1 to 8 (3.4 mV with 16 output-pair instances a side, which
+  cost more hold-to-latch error). Cost: the aperture delay rose from
+  30.3 to 39.9 ps (tha bench, typ), and hold_to_latch from 3.5 to 5.0 mV
+  at typ (step bench, extracted ladder, before the common-mode replica).
+- **The hold nodes' common mode sat 15 to 20 mV high in hold and dipped 30 to
+  50 mV at the return to track** (kickback and tha benches). Cause: Q2 keeps
+  charging Ch after QST turns off, until C1 has fallen; at the return to
+  track QST draws on Ch before Q2 turns on. The output tails' drain
+  capacitance (about 200 fF) turned the dip into a +40 mV spike at LA/LB,
+  and VBN dipped 3.5 to 4.5 mV at each clock edge, which moved the output
+  tails' 13 mA by about 2 %. Fix: two cascoded followers copy the hold
+  nodes, and four 225 fF capacitors feed the matching current into the
+  output cascode emitters in antiphase (common mode only); the output tails
+  take VBN through a 1.9 kohm, 4 pF filter (VBNO); 20 fF from THP to each
+  hold node halves the hold-phase offset. LA/LB's step fell to -4/+10 mV at
+  slow_cold and -7/+14 mV at fast_hot; the worst tap to 1.75, 1.72 and
+  3.86 mV at typ, slow_cold and fast_hot (schematic ladder, before the
+  offset fix). Tried and dropped: 89 fF from THP (hold common mode -28 mV,
+  taps 8 mV off), capacitors from C1 to the other hold node (dip -80 mV),
+  the 225 fF capacitors straight from the hold nodes (taps 5.4 to 6.3 mV
+  off), a follower at 900 fF and 3 mA (a +7 mV bump at LA 110 to 150 ps
+  after the latch edge), 38 fF from THP (4.89 mV at fast_hot).
+- **hold_to_latch rose from 2.88 to 3.62 mV at typ with the common-mode
+  replica** (step bench). About 0.6 mV of it is the THP capacitors. Still
+  open.
+
+## Ladder layout
+
+- **Every follower tap shorted to GND** (LVS, first cut). Cause: Magic's hv
+  nMOS generator puts Via1 and Metal2 on every source and drain stripe by
+  default, so the drain strap touched the sources. Fix: generate with
+  `viasrc 0 viadrn 0 viagate 0` and strap the drains through the layout's
+  own pads. The same cause gave 270 V1.a/V1.b and 162 M2.b DRC errors.
+- **hold_to_latch 4.58 mV at typ with the first extracted ladder** (step
+  bench; 2.88 mV on the schematic). Cause: the coarse taps carried 27 fF of
+  wiring against the 10 fF estimate, 8 fF of it coupling from the base rail
+  to the parallel collector rail, and LA/LB 26 fF. Fix, partial: coarse
+  rows beside the follower blocks, base rails 0.4 um, collector rails at the
+  block edge: coarse taps 19.6 fF, LA/LB 18.8 fF, hold_to_latch 3.53 mV.
+
 ## Operating point and start
 
 - **The whole macro's operating point failed** (tha bench, typ: "Transient op
@@ -116,11 +171,23 @@ found by hand analysis of the levels before simulation.
   with zero width against 7650 with 1 ps). The steps while clocked follow
   the clock's edges and the truncation error, and the deck comments say so.
   The step bench uses pulses of 10 ps width.
-- **The tha bench's operating point fails at fast_hot** (optran from every
-  node at 0 V). Cause: the same NaN, in the clock buffer's XQT1 in the
-  first steps. 0.1 ns operating-point steps passed fast_hot but failed at
-  typ, and a 20 ns supply ramp failed at typ. Still open: the operating
-  point must come from a transient power-up.
+- **The tha bench's operating point failed at fast_hot** (optran from every
+  node at 0 V): the same NaN, in the clock buffer's XQT1 in the first
+  steps; optran with a 10 ns and with a 1 us supply ramp, and an ac
+  analysis after a power-up transient, failed too. Fix: the deck powers up
+  from 0 V with uic like the clocked benches, and track gain and bandwidth
+  come from a 10 mV step in that transient. Breakpoints every 1 ps for
+  0.5 ns after the step are needed: with 23 ps steps the bandwidth read
+  17.7 GHz instead of 19.6 GHz at typ.
+- **No DC operating point of the macro or its front end** (trim bench,
+  review R-16). The self-heating NaN appears at the first Newton step, and
+  gmin stepping, source stepping and optran, with or without a supply ramp,
+  all fail, so `.dc` cannot start. The trim stays a transient: the power-up
+  is 350 ns instead of 500 ns (full scale at 310 ns within 0.002 LSB of its
+  value at 1 us, typ), about 20 % faster.
+- **A front-end-only trim deck stopped** (trim, slow_cold at 85 C, sample 3,
+  36.3 ns, naming comparator 31's XQSC2). The bench stays on the whole
+  macro, which ran the same case through. It was no faster.
 - **The whole converter's transient stopped at 3.29 ns** ("timestep too
   small", ngspice naming cml2cmos's bit-4 follower, the busiest output at a
   near-Nyquist input), with the divider's speed-up capacitor and without it,
@@ -142,6 +209,18 @@ found by hand analysis of the levels before simulation.
   0.5 V). Fix: loads sized to the measured current.
 - **Transient deck error**: `meas ... find v(qp,qn)` fails in .control ("no
   such vector"). Fix: measure a `let` difference vector.
+
+- **The comparator_tran deck wrote files named vdm and vds, and its
+  tail_vds_max_v was wrong**. Cause: `let a = b > c ? b : c` in ngspice
+  control code is read as an output redirection. Fix: `gt` and `lt`, and if
+  blocks.
+- **A 1 mV decision after a 1 mV decision of the other sign came out wrong
+  at fast_hot** (comparator_tran, cycle 3: -1 mV read as +0.29 V 240 ps
+  after the latch edge; every later cycle right; also at the crossed corner
+  fast_hot_low). Cause not isolated: turning self-heating off on the 32
+  preamp input devices changed the end comparators' memory in the step
+  bench little (-2.05 to -1.94 mV), so input-device thermal memory is not
+  its main part.
 
 ## Encoder and cml2cmos
 
@@ -187,6 +266,27 @@ found by hand analysis of the levels before simulation.
   (455 ns).
 - **Ladder current settled in 614 ns at fast_hot**: the cascode gate line
   (about 10 pF) was charged at 31 uA. Fix: a 62.5 uA bias (about 230 ns).
+
+- **vce_max 1.5023 V at slow_cold** (stress, 2.625 V, TRIM 8 and 15; the T/H
+  output cascode Q4B 28 ns into the power-up). Cause: VCR equals VCC until
+  VBNH is up, so the VCAS loop keeps its pass device off through the supply
+  ramp; when the tails come up VCAS sags 0.72 V below VCC and the pass gate
+  slews at 20 uA into 5 pF. Fix: a 60 uA OTA tail, a 400 um pass device and
+  Cc 6.9 pF: 1.441 and 1.444 V. The faster OTA first left bias_pm at 45.7
+  deg at fast_hot; Cc 6.9 pF gives 54.7 deg.
+- **Full scale drifted 1.1 to 1.4 LSB at slow_cold and 2.2 to 2.5 LSB at
+  fast_hot after a trim at 27 C** (trim bench). Split at typ with the old
+  bias: from 27 to 85 C full scale rose 6.05 %, of which the input stage
+  2.2 %, the output amplifier 3.1 %, IL*R 0.42 % and the followers and
+  fine arrays 0.1 %; re = Vt/I explains -1.65 % and -1.56 % of gain, so the
+  output amplifier loses about twice its re share (cause not found; with
+  l=2u tails it fell 4.1 %). The comparators add 0.14 mV, the same at both
+  ends. Over supply it is almost all the output amplifier (-0.99 % at
+  2.375 V, +0.66 % at 2.625 V). Fix: two rppd-based currents taken off
+  VREF/Rb in the bias cell, (VCC-VREF)/RS and 0.3*IT, so IL*R falls about
+  1010 ppm/K and 7.3 %/V: fs_error 0.04 to 0.27 LSB at the locked corners.
+  Both currents are rppd-based and shrink at wcs, so slow and hot is under
+  corrected (up to 0.42 LSB at slow_cold and 85 C, not a row).
 
 ## Figures not met yet (schematic, whole signoff run of this work)
 
