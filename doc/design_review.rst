@@ -12,13 +12,16 @@ SALFA design review
 The plan was read before any circuit existed (findings DR-1 to DR-10), read a
 second time against the specification (cases S-1 to S-3), and the first
 landing was read with its clean-clone CI run and experiments on its decks
-(R-1 to R-11, then R-12 to R-16 on the revised plan). The table below gives
+(R-1 to R-11, then R-12 to R-16 on the revised plan); P-1 and P-2 are
+the project's own findings while closing the corners. The table below gives
 every finding with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it with its latest result. Severity is
 high where a binding row of the specification fails, medium where a project
 row or a budget fails, and low where only the documents or the project's
-organisation are affected. Figures are schematic simulations unless a line
-says otherwise, and each names its bench and corner.
+organisation are affected. Figures come from the whole signoff run of this
+work unless a line says otherwise, and each names its bench and corner.
+Benches that hold the ladder simulate its extraction (capacitance only);
+every other block is its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +46,8 @@ says otherwise, and each names its bench and corner.
      - T/H stages at full switching distort (DC drop equal to the swing).
      - high
      - Every T/H stage's DC drop at least twice its per-side swing.
-     - tha bench: THD -58.1 dB (typ) and -60.1 dB (slow_cold) at 968.75 MHz,
-       gain 0.984 and 0.992. At fast_hot its operating point fails (R-4,
-       pending).
+     - tha bench: THD -59.1, -60.1 and -58.6 dB at typ, slow_cold and
+       fast_hot at 968.75 MHz, track gain 0.971, 0.989 and 0.939.
    * - DR-3
      - The 64-sample ENOB depends on the sampling phase (4.63 to 5.02 for an
        ideal quantiser).
@@ -71,28 +73,28 @@ says otherwise, and each names its bench and corner.
      - medium
      - Tails from VREF over rppd, IL from VREF over rsil. Project rows repeat
        enob, code_errors and ladder_settle at slow_cold with 85 C.
-     - enob_slow_hot 4.86 bit (met), code_errors_slow_hot 14 and
-       ladder_settle_slow_hot 9.40 mV (pending), adc and kickback benches.
+     - enob_slow_hot 4.79 bit and code_errors_slow_hot 0 (met, adc bench,
+       trimmed), ladder_settle_slow_hot 2.90 mV (pending, kickback bench).
+       make crossed runs each block's shortest bench at six crossed corners
+       (doc/crossed_corners.md, outside CI).
    * - DR-7
      - CI time: an unmeasured whole-converter run may not fit.
      - medium
      - Measure one whole-converter run first, size every bench from measured
        times.
-     - README, section Run time: an adc run takes about 20 CPU-minutes, the
-       whole signoff run 43 minutes on 8 cores (over budget, see R-16).
+     - README, section Run time (R-16).
    * - DR-8
      - The 3 GS/s hold budget does not fit (190 ps against 167 ps).
      - low
      - A 3 GS/s column in the timing budget. The row is a stretch row.
-     - enob_3gs (adc bench at 3 GS/s, typ): 4.81 bit, printed, gates
-       nothing.
+     - enob_3gs (adc bench at 3 GS/s, typ): 5.02 bit with 14 code errors,
+       printed, gates nothing.
    * - DR-9
      - A static overrange input misses the Vce peak.
      - high
      - Stress bench: supply ramp, then a slow sweep through 2x full scale
        while clocked, Vce of every npn13G2.
-     - vce_max (stress bench at 2.625 V, every corner): 1.418, 1.5023 and
-       1.372 V, pending at slow_cold (R-6).
+     - vce_max (stress bench at 2.625 V, every corner): 1.437, 1.455 and 1.364 V at typ, slow_cold and fast_hot (met).
    * - DR-10
      - T/H input pair Vce reaches 1.52 V with the input CM at VCC-0.5 V.
      - high
@@ -103,9 +105,9 @@ says otherwise, and each names its bench and corner.
        temperature.
      - high
      - The trim code is found at 27 C and 2.5 V and kept, as the tester does.
-     - fs_error (trim bench, 4 samples a corner): 0.02-0.24 LSB at typ,
-       1.11-1.42 at slow_cold, 2.17-2.47 at fast_hot. The drift is shown
-       (pending, R-5).
+     - fs_error (trim bench, 4 samples a corner): 0.01-0.31 LSB at typ,
+       0.08-0.35 at slow_cold, 0.33-0.67 at fast_hot (pending at fast_hot,
+       R-5). The adc bench trims each part the same way before converting.
    * - S-2
      - Sampling the five Gray bits directly on TCK can read a missing code
        near a toggling pair of words.
@@ -118,16 +120,18 @@ says otherwise, and each names its bench and corner.
        tap further.
      - high
      - Stress bench at TRIM = 15 too. Follower collectors on a lower rail.
-     - project row vce_max_trim15 (stress bench at 2.625 V, every corner).
+     - project row vce_max_trim15: the stress deck powers up at TRIM = 15
+       and sweeps, then steps to TRIM = 8 and sweeps back (R-16): 1.437, 1.455 and 1.364 V (met).
    * - R-1
      - The hold-to-latch path is about twice too slow: gain 0.81 near Nyquist,
        44 of 64 samples more than 1 LSB off.
      - high
      - A single-pole equivalent of at most 50 ps from the hold node to the
        preamp outputs at slow_cold.
-     - code_errors_tt 0 at typ (met, adc bench). hold_to_latch 2.88, 2.92
-       and 3.14 mV (step bench, pending at fast_hot). code_errors with
-       mismatch 0 to 30 (pending, untrimmed full scale).
+     - code_errors_tt 0 and code_errors 0 for every sample at every
+       corner (met, adc bench, extracted ladder, trimmed). hold_to_latch
+       4.36, 3.70 and 4.44 mV (step bench, pending). The misses with
+       mismatch were the converter's offset (P-1), not full scale.
    * - R-2
      - The kickback bench printed the worst tap pair where the locked row
        names a single tap.
@@ -135,15 +139,17 @@ says otherwise, and each names its bench and corner.
      - tap_error_mv is the worst single tap, the pair is printed beside it as
        tap_error_pair_mv.
      - tests/test_kickback_post.py (worst tap and worst pair, each picked in
-       both orders). ladder_settle 4.77, 7.12 and 3.72 mV (pending, R-3).
+       both orders). ladder_settle 3.57, 1.81 and 5.15 mV (pending, R-3).
    * - R-3
      - The T/H's return to track is a common-mode step at LA/LB that the
        coarse arrays turn differential near the ladder's ends.
      - high
      - At most 10 mV of common-mode step at LA/LB through the track and hold
        transitions.
-     - ladder_settle, ladder_settle_slow_hot (kickback bench): the hold
-       nodes' common mode still dips 52 mV and LA/LB see 36 mV (pending).
+     - ladder_settle, ladder_settle_slow_hot (kickback bench, extracted
+       ladder): a common-mode replica in the T/H cut LA/LB's step from +44
+       to +10 mV (slow_cold) and +14 mV (fast_hot); taps 3.57, 1.81, 5.15
+       and 2.90 mV (pending).
    * - R-4
      - Whole-converter runs stop with "timestep too small" (5 of 8 adc runs,
        both trim runs at fast_hot, the tha run at fast_hot).
@@ -152,22 +158,25 @@ says otherwise, and each names its bench and corner.
      - Cause found: a Newton divergence in a soft-saturated CML transistor
        drives its thermal node below 0 K and the NaN persists in every
        retry (doc/failures.md). Fixed in the decks: every adc, trim, stress
-       and kickback run completes. The tha operating point at fast_hot
-       still fails (pending).
+       and kickback run completes. The tha bench powers up by transient
+       too and completes at every corner and crossing.
    * - R-5
      - Full scale drifts with temperature after a trim at 27 C (-1.3 LSB at
        slow_cold, +2.1 LSB at fast_hot).
      - high
      - A PTAT share in the T/H tails, or IL that tracks the T/H gain, after
        the drift's other cause is found.
-     - fs_error (trim bench).
+     - fs_error (trim bench). The output amplifier drifts about twice its re
+       share; IL now carries a supply and a temperature share that track
+       the T/H gain (bias cell): met at typ and slow_cold, 0.54 and 0.67 LSB
+       for two fast_hot samples after the T/H's instances were split.
    * - R-6
      - Vce over 1.5 V at slow_cold: the bias cell's VCAS follower XFA
        (1.5006 V) and the bottom ladder follower at TRIM = 15 (1.539 V).
      - high
      - Lower collector rails where an emitter can fall that far.
-     - vce_max, vce_max_trim15 (stress bench): 1.5023 V at slow_cold, now
-       the T/H output cascode in the power-up (pending).
+     - vce_max, vce_max_trim15 (stress bench): the VCAS loop now follows the
+       supply ramp (faster OTA, larger pass device): 1.437, 1.455 and 1.364 V at typ, slow_cold and fast_hot (met).
    * - R-7
      - The comparator's clocked decision is not in CI.
      - medium
@@ -175,7 +184,8 @@ says otherwise, and each names its bench and corner.
        within the half period at every corner.
      - project row comparator_decision (comparator_tran bench): +-1 mV
        inputs, each the opposite sign of the last, read 240 ps after the
-       latch edge at half the full swing or more. RESULT_R7
+       latch edge at half the full swing or more: 0 wrong at typ and
+       slow_cold, 1 at fast_hot (pending).
    * - R-8
      - The test path reads a word that changes under TCK.
      - high
@@ -209,8 +219,8 @@ says otherwise, and each names its bench and corner.
      - high
      - Budget the error at the latch edge, all causes together: at most 3 mV
        for the worst sample at slow_cold.
-     - project row hold_to_latch (step bench): 2.88, 2.92 and 3.14 mV at
-       typ, slow_cold and fast_hot (pending at fast_hot).
+     - project row hold_to_latch (step bench, extracted ladder): 4.36, 3.70
+       and 4.44 mV at typ, slow_cold and fast_hot (pending).
    * - R-13
      - The coarse budget and the rsil contacts do not fit the ladder as
        sized.
@@ -232,10 +242,34 @@ says otherwise, and each names its bench and corner.
      - medium
      - 0.1 LSB for the tester's reading and step error, 0.13 LSB for drift.
        The datasheet states the ramp accuracy.
-     - fs_error, the datasheet (not written yet).
+     - fs_error (drift over temperature and supply within 0.13 LSB at the
+       locked corners before the T/H's split), the datasheet (not written
+       yet).
    * - R-16
      - The simulation budget does not fit 30 minutes on 8 cores.
      - medium
      - At most 240 core-minutes: slow-and-hot repeats with one sample,
        TRIM = 15 in the stress deck, trim from the DC threshold sweep.
-     - README, section Run time.
+     - Slow and hot runs with one sample; TRIM = 15 and 8 in one stress run
+       a corner. The DC threshold sweep cannot start: no operating point of
+       the macro converges (doc/failures.md), so the trim stays a transient
+       with a 350 ns power-up. The adc bench now trims every part too.
+       Measured whole run: README, section Run time (over the budget).
+   * - P-1
+     - The converter's offset (all 31 thresholds shifted together) was not
+       budgeted: 10.4 mV rms at A16-B16 over seeds 1 to 8 at typ, 18.6 mV
+       for seed 2, which put its codes 1 to 2 LSB low (24 code errors).
+     - high
+     - T/H pairs as separate Nx=1 instances (input 4, followers 8, output
+       pair 8 a side) and input tails at four times the area: 4.4 mV rms.
+     - code_errors (adc bench): 0 for every sample at every corner. Cost:
+       aperture delay 30.3 to 39.9 ps and about 1.5 mV of hold_to_latch.
+   * - P-2
+     - Issue 2: the locked corners pair slow with cold and fast with hot.
+     - medium
+     - make crossed: each block's shortest bench once at slow and hot, slow
+       and cold at the high supply, fast and hot at the low supply, fast and
+       cold at the high supply, and passives against transistors.
+     - doc/crossed_corners.md: ladder_settle misses everywhere, isrc_match
+       0.27 % at slow_hot, one comparator decision at fast_hot_low, 32
+       cml2cmos words at slow_fast_rc (signoff/pending, crossed_*).

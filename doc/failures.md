@@ -288,36 +288,29 @@ found by hand analysis of the levels before simulation.
   Both currents are rppd-based and shrink at wcs, so slow and hot is under
   corrected (up to 0.42 LSB at slow_cold and 85 C, not a row).
 
-## Figures not met yet (schematic, whole signoff run of this work)
+## Benches
 
-- **code_errors with mismatch: 0 to 30 samples more than 1 LSB off** (adc
-  bench, 2 samples a corner), while the nominal typical run has none and
-  ENOB is met everywhere (4.61 to 5.01 bit). The adc bench runs at the
-  reset trim code, and full scale before trim is off by -2.1 to +3.4 LSB
-  over corners and samples (trim bench), so the peaks of the -1 dBFS sine
-  land more than 1 LSB off. Next: the trim that the tester applies, and the
-  drift below.
-- **ladder_settle: 3.7 to 7.1 mV against 1.25 mV** (kickback bench, worst
-  single tap, every corner; 9.4 mV slow and hot). Cause: when the T/H
-  returns to track, QST sinks its 2.5 mA before Q2 turns back on, so the
-  hold nodes' common mode dips about 52 mV, and the output pair turns it
-  into a 36 mV spike at LA/LB about 50 ps after the latch edge. The coarse
-  arrays carry it to both ends of the fine arrays with different delays,
-  and the taps still ring by 6 mV at 100 ps. Next: a return to track that
-  keeps the hold nodes' common mode within 10 mV.
-- **hold_to_latch: 3.14 mV at fast_hot against 3 mV** (step bench). The
-  tap pairs hold 1.6 mV of it. The end comparators add up to 2.5 mV whose
-  sign follows the previous sample (input-device thermal memory or latch
-  clock coupling, not isolated yet).
-- **vce_max: 1.5023 V at slow_cold** (stress bench, 2.625 V, TRIM 8 and
-  15): the T/H output cascode Q4B 28 ns into the power-up, while VCAS
-  settles. Clocked, it stays at 1.03 V or less. Next: a small collector
-  resistor on Q4, and the bias cell's follower XFA (1.5006 V in the first
-  cut).
-- **fs_error at slow_cold and fast_hot: 1.1 to 1.4 and 2.2 to 2.5 LSB**
-  (trim bench, trimmed at 27 C and 2.5 V, measured at the corner's own
-  temperature and supply): the second reading's case 1 holds. Cause: the
-  T/H gain Rc/(RE + 2re) falls as re = Vt/I grows with temperature at
-  constant tails, and the ladder followers' and comparators' levels move
-  with Vbe. Next: find the part that re does not explain, then a PTAT share
-  in the T/H tails.
+- **The trimmed adc bench ran every part at TRIM = 8 and the 3 GS/s row at
+  2 GS/s** (first whole run of this work, adc bench). Cause: the command
+  bench put the code and the row's clock rate ahead of the deck's own
+  `.param` defaults, and ngspice keeps the last definition of a parameter.
+  Fix: they follow the deck's defaults, as signoff writes a deck bench; a
+  test reads the value ngspice uses.
+
+## Figures not met yet (whole signoff run of this work, extracted ladder)
+
+- **ladder_settle: 1.81 to 5.15 mV against 1.25 mV** (kickback bench, worst
+  single tap; 2.90 mV at slow_cold and 85 C). The common-mode replica cut
+  the step at LA/LB, but the taps still sit 1 to 2.5 mV off their
+  stopped-clock value in the clocked track phase, and the coarse array's
+  own time constant is unchanged. Next: coarse arrays with their own
+  current and lower segment resistance (R-13).
+- **hold_to_latch: 3.70 to 4.44 mV against 3 mV** (step bench). The T/H's
+  separate instances, which brought code_errors to 0 at every corner and
+  sample, and the extracted coarse taps each added to it.
+- **fs_error: 0.54 and 0.67 LSB at fast_hot for two of four samples**
+  (trim bench). The IL share that tracks the T/H gain was sized on the T/H
+  before its pairs became separate instances, and the new T/H's drift has
+  not been split into its parts.
+- **comparator_decision: one wrong decision at fast_hot** (comparator_tran).
+  Cause not isolated.
