@@ -95,10 +95,11 @@ crossed corners (slow and hot, fast and hot at the low supply, passives
 against transistors) are run by `make crossed` outside CI and written to
 [doc/crossed_corners.md](doc/crossed_corners.md).
 
-![Spectrum and codes, adc bench at typical, schematic](doc/spectrum_typ.png)
+![Spectrum and codes, adc bench at typical, extracted ladder](doc/spectrum_typ.png)
 
-The spectrum above is from an earlier adc run at typical on the schematic
-ladder; `make run` makes the same plot of the current design in
+The spectrum above is from the adc bench at typical (trim code 6, ENOB 4.70)
+in the clean-clone `.ci/run` of commit 76f9719, with the extracted ladder
+and every other block schematic; `make run` makes the same plot in
 build/run/spectrum.png.
 
 Run time (DR-7, R-16): one whole-converter adc run takes about 14 CPU-minutes
