@@ -64,6 +64,14 @@ XMTM    MT VBN GND GND sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=
 XRMP    VCC MP GND rppd w=1u l=2.3u         ; 660 ohm, 0.3 V swing (L1)
 XRMN    VCC MN GND rppd w=1u l=2.3u
 
+* latch pair bleed
+* The bleed holds the latch pair at 15 to 35 uA while the master tracks. Without
+* it the latch emitter floats 0.3 V up, and at the latch edge neither pair
+* conducts until the clock pair has pulled it down, so the tracked difference
+* decays while the self-heating offset stays. Its loop gain in track stays
+* below 0.5, so the master keeps no state of its own.
+XRBL    MLE GND GND rhigh w=0.5u l=24u      ; about 70 kohm
+
 * ---- slave latch, transparent while CK is high -------------------------------
 XQSD1   QN MP SDE GND npn13G2 Nx=1
 XQSD2   QP MN SDE GND npn13G2 Nx=1
