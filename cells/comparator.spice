@@ -43,7 +43,7 @@ XMTP    TAIL VBN GND GND sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u p
 * ---- cascodes and loads ------------------------------------------------------
 * The loads drop 0.34 V at balance, not the 0.26 V that the swing alone needs.
 * The extra gain divides the master data pair's self-heating offset, which
-* follows the input of the last few nanoseconds and made a 1 mV decision wrong
+* follows the input of the last few nanoseconds and can flip a 1 mV decision
 * at fast_hot. A larger drop takes the master data pair above 1.5 V Vce at
 * slow_cold and 2.625 V.
 XQCA    PN VCAS CA GND npn13G2 Nx=1         ; input collectors at VCAS-Vbe: Vce and kickback
