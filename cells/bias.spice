@@ -22,24 +22,26 @@ XA1c d1a d1a VCC VCC sg13_hv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 XA1d o1  d1a VCC VCC sg13_hv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 * tail resistor: (1.2 V - Vgs)/R = 0.41..0.56 V / 23 k = 18..24 uA over corners
 XRT1 t1 GND GND rppd w=1u l=88u
-* V-to-I: MP1 carries VREF/Rb less the supply share RS, about 155 uA
+* V-to-I: MP1 carries VREF/Rb less the supply share RS, about 151 uA
 XMP1 fb1 o1 VCC VCC sg13_hv_pmos w=50u l=2u ng=10 as=17p ad=17p ps=101u pd=101u
-* Rb = 7.13 kohm rsil (7 ohm/sq): VREF/Rb = 168 uA, of which 43 uA (RS and
+* Rb = 7.42 kohm rsil (7 ohm/sq): VREF/Rb = 162 uA, of which 37 uA (RS and
 * MTI) is taken off again before ILREF, so ILREF = IL0/4
-XRB fb1 GND GND rsil w=1u l=1038.3u
-* Full-scale drift: the gain from the input to LA/LB falls about 1000 ppm/K
+XRB fb1 GND GND rsil w=1u l=1078.8u
+* Full-scale drift: the gain from the input to LA/LB falls about 900 ppm/K
 * (its stages' re = Vt/I, and the output amplifier twice as fast as its re
-* explains) and 6.6 %/V of VCC, while IL*R from VREF/Rb alone holds still.
+* explains) and 6 %/V of VCC, while IL*R from VREF/Rb alone holds still.
 * Two rppd-based currents are therefore taken off IL: RS, (VCC - VREF)/RS =
-* 13 uA into FB1, and MTI, 0.3*IT out of ILREF. Against the rsil ladder they
-* rise 2930 ppm/K, so IL*R falls 0.346*2930 = 1010 ppm/K, and RS takes
-* 7.3 %/V off it with VCC (5.9 %/V left slow_cold 0.12 LSB low, trim bench)
-XRS VCC fb1 GND rppd w=1u l=387u
+* 10.6 uA into FB1, and MTI, 0.26*IT out of ILREF. Against the rsil ladder
+* they rise 2930 ppm/K, so IL*R falls 0.297*2930 = 870 ppm/K, and RS takes
+* 6.5 %/V off it with VCC. Sized on the split T/H from trim runs at 27 C and
+* the corner's supply, and at 2.5 V and the corner's temperature: the larger
+* shares (13 uA, 0.3*IT) left full scale 1.3 % low at fast_hot
+XRS VCC fb1 GND rppd w=1u l=476u
 * Miller compensation, Cc 1.6 pF (cmim 33x33 um) with Rz = 3 k nulling resistor
 XCC1 o1 zc1 cap_cmim w=33u l=33u
 XRZ1 zc1 fb1 GND rppd w=1u l=11.5u
 * copy: MP2 = MP1 into ND, a wide-swing cascoded hv nMOS diode; NS, ND's twin
-* under the same cascode bias, sinks 155 uA from ILREF. Both mains sit at
+* under the same cascode bias, sinks 151 uA from ILREF. Both mains sit at
 * Vds ~0.4 V whatever ILREF is (1.1..1.7 V over corners): no output-conductance
 * error (an uncascoded NS ran 1.5 % high at fast_hot)
 XMP2 nd1 o1 VCC VCC sg13_hv_pmos w=50u l=2u ng=10 as=17p ad=17p ps=101u pd=101u
@@ -75,9 +77,9 @@ XDN1 xbn VBN GND GND sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=21
 XDN2 xbn VBN GND GND sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=21u
 XDNC VBN vcbn xbn GND sg13_lv_nmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=81u pd=81u
 * VCBN = Vgs(cascode density, 5 uA/um) + 50 uA * 5.4 k: MT4 = IT/2
-* MTI: 30.3 uA into ILREF (0.3 of MT1, same Vsd within 0.2 V), so the
-* ladder_isrc diode takes 155 - 30.3 = 125 uA
-XMTI ILREF o2 VCC VCC sg13_hv_pmos w=12.1u l=2u ng=4 as=4.1p ad=4.1p ps=25u pd=25u
+* MTI: 26.4 uA into ILREF (0.26 of MT1, same Vsd within 0.2 V), so the
+* ladder_isrc diode takes 151 - 26.4 = 125 uA
+XMTI ILREF o2 VCC VCC sg13_hv_pmos w=10.55u l=2u ng=4 as=3.6p ad=3.6p ps=22u pd=22u
 XMT4 vcbn o2 VCC VCC sg13_hv_pmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41u pd=41u
 XDNB vcbn vcbn nvn GND sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21u pd=21u
 XRNB nvn GND GND rppd w=1u l=21u

@@ -150,9 +150,12 @@ Rin NN1 VINN 50
 * clock stopped high (the T/H tracks), CML around VCC-0.3 V
 Vckp CLKP 0 pwl(0 0 10n {vdd - 0.2:g})
 Vckn CLKN 0 pwl(0 0 10n {vdd - 0.4:g})
-* breakpoints every 0.5 ns while the bias currents and the latch clocks come up,
-* so that every latch regenerates from its balanced start (benches/adc.sp)
-Vpu PU 0 pulse(0 1m 50p 0.5n 0.5n 0.5n 2n 50)
+* breakpoints every 0.25 ns while the bias currents and the latch clocks come up,
+* so that every latch regenerates from its balanced start (benches/adc.sp). Until
+* the ladder current is up, every tap sits one Vbe below LA/LB and the comparator
+* input devices saturate (Vbc up to +0.32 V); with 0.5 ns a step diverged there
+* (fast_hot sample 3, 26.8 ns).
+Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
 Rpu PU 0 1k
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 + DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 salfa_adc
