@@ -5,7 +5,9 @@ SALFA kickback: ladder taps under a running clock, against the stopped clock
 * every single tap A0..A32, B0..B32 and the counted latch edges, from its DC
 * value, 100 ps after the latch edge (CLK pin rising, 50 %). The worst
 * differential pair A_k - B_(32-k), which comparator k compares, is printed
-* beside it as tap_error_pair_mv.
+* beside it as tap_error_pair_mv. For the record the post script also splits
+* the error into clocked offset and transient, and reads LA and LB
+* (kick_top.txt), which every tap follows, the same way.
 * DC value: the taps 1 ns before the first clock edge, with the same input
 * and the clock stopped (high): the macro powers up from 0 V (supplies and
 * common modes ramp in 10 ns, transient from zero: uic) and its bias settles
@@ -157,7 +159,7 @@ CT31N T31N 0 15f
 * KLU: the whole macro's matrix (about 24,000 equations) factors several times
 * faster than with the default sparse solver
 .options method=gear reltol=1e-4 klu
-.save v(A0) v(B0) v(A1) v(B1) v(A2) v(B2) v(A3) v(B3) v(A4) v(B4) v(A5) v(B5) v(A6) v(B6) v(A7) v(B7) v(A8) v(B8) v(A9) v(B9) v(A10) v(B10) v(A11) v(B11) v(A12) v(B12) v(A13) v(B13) v(A14) v(B14) v(A15) v(B15) v(A16) v(B16) v(A17) v(B17) v(A18) v(B18) v(A19) v(B19) v(A20) v(B20) v(A21) v(B21) v(A22) v(B22) v(A23) v(B23) v(A24) v(B24) v(A25) v(B25) v(A26) v(B26) v(A27) v(B27) v(A28) v(B28) v(A29) v(B29) v(A30) v(B30) v(A31) v(B31) v(A32) v(B32)
+.save v(LA) v(LB) v(A0) v(B0) v(A1) v(B1) v(A2) v(B2) v(A3) v(B3) v(A4) v(B4) v(A5) v(B5) v(A6) v(B6) v(A7) v(B7) v(A8) v(B8) v(A9) v(B9) v(A10) v(B10) v(A11) v(B11) v(A12) v(B12) v(A13) v(B13) v(A14) v(B14) v(A15) v(B15) v(A16) v(B16) v(A17) v(B17) v(A18) v(B18) v(A19) v(B19) v(A20) v(B20) v(A21) v(B21) v(A22) v(B22) v(A23) v(B23) v(A24) v(B24) v(A25) v(B25) v(A26) v(B26) v(A27) v(B27) v(A28) v(B28) v(A29) v(B29) v(A30) v(B30) v(A31) v(B31) v(A32) v(B32)
 .csparam c_fclk = {fclk}
 .csparam c_tfall0 = {tfall0}
 .csparam c_tedge = {tedge}
@@ -267,5 +269,6 @@ let sb31 = v(B31)
 let sa32 = v(A32)
 let sb32 = v(B32)
 wrdata kick_tran.txt k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 k28 k29 k30 k31 sa0 sb0 sa1 sb1 sa2 sb2 sa3 sb3 sa4 sb4 sa5 sb5 sa6 sb6 sa7 sb7 sa8 sb8 sa9 sb9 sa10 sb10 sa11 sb11 sa12 sb12 sa13 sb13 sa14 sb14 sa15 sb15 sa16 sb16 sa17 sb17 sa18 sb18 sa19 sb19 sa20 sb20 sa21 sb21 sa22 sb22 sa23 sb23 sa24 sb24 sa25 sb25 sa26 sb26 sa27 sb27 sa28 sb28 sa29 sb29 sa30 sb30 sa31 sb31 sa32 sb32
+wrdata kick_top.txt v(LA) v(LB)
 .endc
 .end

@@ -14,22 +14,30 @@ P = {"fclk": 2e9, "tfall0": 2.25e-9, "tedge": 30e-12, "nwarm": 3, "ncount": 4, "
 NV = kp.N_PAIRS + kp.N_TAPS
 
 
-def write_run(folder, bumps):
+def write_run(folder, bumps, offsets=None, top_bumps=None):
     """bumps: {(vector index, latch edge n): (amplitude V, delay after the edge s)}.
-    Each bump is a decaying step: amp * exp(-(t - edge - delay)/20 ps) after edge+delay."""
+    Each bump is a decaying step: amp * exp(-(t - edge - delay)/20 ps) after edge+delay.
+    offsets: {vector index: V}, a step at the first clock edge (tfall0).
+    top_bumps: bumps of LA (0) and LB (1) in kick_top.txt."""
     folder = Path(folder)
     t = np.arange(0, 6.6e-9, 2e-12)
-    dc = np.linspace(-0.2, 0.2, NV)
-    waves = np.tile(dc[:, None], (1, len(t)))
     per = 1 / P["fclk"]
-    for (v, n), (amp, delay) in bumps.items():
-        te = P["tfall0"] + (n + 0.5) * per + P["tedge"] / 2 + delay
-        on = t >= te
-        waves[v, on] += amp * np.exp(-(t[on] - te) / 20e-12)
-    cols = []
-    for w in waves:
-        cols += [t, w]
-    np.savetxt(folder / "kick_tran.txt", np.column_stack(cols))
+
+    def waves_of(dc, bumps, offsets):
+        waves = np.tile(dc[:, None], (1, len(t)))
+        for (v, n), (amp, delay) in bumps.items():
+            te = P["tfall0"] + (n + 0.5) * per + P["tedge"] / 2 + delay
+            on = t >= te
+            waves[v, on] += amp * np.exp(-(t[on] - te) / 20e-12)
+        for v, amp in offsets.items():
+            waves[v, t >= P["tfall0"]] += amp
+        cols = []
+        for w in waves:
+            cols += [t, w]
+        return np.column_stack(cols)
+
+    np.savetxt(folder / "kick_tran.txt", waves_of(np.linspace(-0.2, 0.2, NV), bumps, offsets or {}))
+    np.savetxt(folder / "kick_top.txt", waves_of(np.array([2.1, 2.06]), top_bumps or {}, {}))
     vals = [P[k] for k in kp.PARAMS]
     (folder / "kick_params.txt").write_text("".join(f" 0 {v:.9e}" for v in vals) + "\n")
 
@@ -74,6 +82,26 @@ def test_pair_figure_is_separate(tmp_path):
     r = kp.measure(tmp_path)
     assert r["tap_error_mv"] < 0.01
     assert r["tap_error_pair_mv"] == pytest.approx(20 * np.exp(-0.25), rel=0.02)
+
+
+def test_clocked_offset_and_transient_are_split(tmp_path):
+    # a 2 mV step from the first clock edge on B16, a 4 mV bump at 90 ps on A2;
+    # the bump's own mean over the three counted periods is 4 mV * 20 ps / 1.5 ns
+    write_run(tmp_path, {(kp.N_PAIRS + 4, 5): (0.004, 90e-12)}, offsets={kp.N_PAIRS + 33: 0.002})
+    r = kp.measure(tmp_path)
+    assert r["tap_offset_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert r["worst_offset_tap"] == "B16"
+    assert r["tap_transient_mv"] == pytest.approx(4 * np.exp(-0.5) - 4 * 20 / 1500, rel=0.01)
+    assert r["tap_error_mv"] == pytest.approx(4 * np.exp(-0.5), rel=0.02)
+
+
+def test_top_of_the_coarse_array_is_read(tmp_path):
+    # LB: a 10 mV bump at 80 ps after edge 4 reads exp(-1) * 10 mV
+    write_run(tmp_path, {}, top_bumps={(1, 4): (-0.010, 80e-12)})
+    r = kp.measure(tmp_path)
+    assert r["top_error_mv"] == pytest.approx(10 * np.exp(-1), rel=0.02)
+    assert r["top_offset_mv"] < 0.2
+    assert r["tap_error_mv"] < 0.01
 
 
 def test_record_must_hold_the_stopped_clock_reading(tmp_path):
