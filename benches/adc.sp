@@ -61,13 +61,14 @@ Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {tper/2-tedge} {tp
 * truncation error.
 Vtick TICK 0 pulse(0 1m {ttick} 10p 10p 0 20p)
 Rtick TICK 0 1k
-* breakpoints every 0.5 ns for the first 100 ns, while the bias currents and
+* breakpoints every 0.25 ns for the first 100 ns, while the bias currents and
 * the latch clocks come up: ngspice restarts with a short step after each one,
 * so every latch regenerates from its balanced start as its loop gain passes 1.
 * With 1 ns steps a latch was held at its balance point and the step that let
-* it go diverged (doc/failures.md). 50 ps off the supply ramp's corner at
-* 10 ns.
-Vpu PU 0 pulse(0 1m 50p 0.5n 0.5n 0.5n 2n 50)
+* it go diverged; with 0.5 ns a step diverged as the ladder current came up
+* under the saturated comparator inputs (doc/failures.md). 50 ps off the
+* supply ramp's corner at 10 ns.
+Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
 Rpu PU 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50

@@ -44,6 +44,11 @@ Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {
 * off the clock's 5 ps grid of breakpoints, so that none nearly coincide)
 Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 10p 10p 0 20p)
 Rtick TICK 0 1k
+* breakpoints every 0.25 ns for the first 100 ns: until the ladder current is
+* up every tap sits one Vbe below LA/LB and the comparator input devices
+* saturate, and with 1 ns steps a step diverged there (doc/failures.md)
+Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
+Rpu PU 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XBIAS VCC 0 VREF VBN VBNH VCAS ILREF bias

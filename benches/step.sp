@@ -88,6 +88,11 @@ Vtdn TICKD 0 pulse(0 1m {tr2} 45p 45p 10p 100p {tramp/100p})
 Rtdn TICKD 0 1k
 Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 9p 9p 1p 20p)
 Rtick TICK 0 1k
+* breakpoints every 0.25 ns for the first 100 ns: until the ladder current is
+* up every tap sits one Vbe below LA/LB and the comparator input devices
+* saturate, and with 1 ns steps a step diverged there (doc/failures.md)
+Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
+Rpu PU 0 1k
 
 * ---- macro front end
 XBIAS VCC 0 VREF VBN VBNH VCAS ILREF bias

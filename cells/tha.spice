@@ -111,10 +111,12 @@ XMT3A E3A VBNO GND GND sg13_lv_nmos w=650u l=0.5u ng=130 as=97.5p ad=97.5p ps=78
 * 65 lv units = 6.5 mA; E3 sits near 0.3-0.6 V
 XMT3B E3B VBNO GND GND sg13_lv_nmos w=650u l=0.5u ng=130 as=97.5p ad=97.5p ps=780u pd=780u
 XRVBO VBN VBNO GND rppd w=1u l=7.4u
-* the output tails on a filtered copy of VBN (1.9 kohm, 4 pF and their own
-* gates, about 20 ns): VBN dips by up to 4 mV at each clock edge (kickback
-* bench), which moved these 13 mA by about 2 %
-XCVBO VBNO GND cap_cmim w=52u l=52u
+* the output tails on a filtered copy of VBN (1.9 kohm, 20 pF): VBN dips by
+* up to 4 mV at each clock edge (kickback bench), which moved these 13 mA by
+* about 2 %. The edges at E3 also kick VBNO through the tails' gate-drain
+* capacitance, and with 4 pF VBNO sat 0.26 to 0.45 mV low while clocked,
+* which lifted LA/LB and every tap 1.2 to 2.6 mV
+XCVBO VBNO GND cap_cmim w=116u l=116u
 XQ4A LA VCAS K3A GND npn13G2 Nx=8
 * common-base cascode: keeps Q3's Vce near 1 V and isolates H from the ladder
 XQ4B LB VCAS K3B GND npn13G2 Nx=8
