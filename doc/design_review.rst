@@ -12,7 +12,7 @@ SALFA design review
 The plan was read before any circuit existed (findings DR-1 to DR-10), read a
 second time against the specification (cases S-1 to S-3), and the first
 landing was read with its clean-clone CI run and experiments on its decks
-(R-1 to R-11, then R-12 to R-16 on the revised plan); P-1 and P-2 are
+(R-1 to R-11, then R-12 to R-16 on the revised plan); P-1 to P-4 are
 the project's own findings while closing the corners. The table below gives
 every finding with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it with its latest result. Severity is
@@ -105,9 +105,9 @@ every other block is its schematic.
        temperature.
      - high
      - The trim code is found at 27 C and 2.5 V and kept, as the tester does.
-     - fs_error (trim bench, 4 samples a corner): 0.01-0.31 LSB at typ,
-       0.08-0.35 at slow_cold, 0.33-0.67 at fast_hot (pending at fast_hot,
-       R-5). The adc bench trims each part the same way before converting.
+     - fs_error (trim bench, 4 samples a corner): 0.03-0.25 LSB at typ,
+       0.01-0.39 at slow_cold, 0.02-0.33 at fast_hot (met). The adc bench
+       trims each part the same way before converting.
    * - S-2
      - Sampling the five Gray bits directly on TCK can read a missing code
        near a toggling pair of words.
@@ -130,8 +130,9 @@ every other block is its schematic.
        preamp outputs at slow_cold.
      - code_errors_tt 0 and code_errors 0 for every sample at every
        corner (met, adc bench, extracted ladder, trimmed). hold_to_latch
-       4.36, 3.70 and 4.44 mV (step bench, pending). The misses with
-       mismatch were the converter's offset (P-1), not full scale.
+       4.45, 3.98 and 4.45 mV (step bench, pending with five recorded
+       attempts). The misses with mismatch were the converter's offset
+       (P-1), not full scale.
    * - R-2
      - The kickback bench printed the worst tap pair where the locked row
        names a single tap.
@@ -139,7 +140,7 @@ every other block is its schematic.
      - tap_error_mv is the worst single tap, the pair is printed beside it as
        tap_error_pair_mv.
      - tests/test_kickback_post.py (worst tap and worst pair, each picked in
-       both orders). ladder_settle 3.57, 1.81 and 5.15 mV (pending, R-3).
+       both orders). ladder_settle 1.55, 2.96 and 3.38 mV (pending, R-3).
    * - R-3
      - The T/H's return to track is a common-mode step at LA/LB that the
        coarse arrays turn differential near the ladder's ends.
@@ -148,8 +149,9 @@ every other block is its schematic.
        transitions.
      - ladder_settle, ladder_settle_slow_hot (kickback bench, extracted
        ladder): a common-mode replica in the T/H cut LA/LB's step from +44
-       to +10 mV (slow_cold) and +14 mV (fast_hot); taps 3.57, 1.81, 5.15
-       and 2.90 mV (pending).
+       to +10 mV (slow_cold) and +14 mV (fast_hot); VBNO's 20 pF removed
+       most of a clocked offset (P-4); taps 1.55, 2.96, 3.38 and 2.43 mV
+       (pending with five recorded attempts, doc/failures.md).
    * - R-4
      - Whole-converter runs stop with "timestep too small" (5 of 8 adc runs,
        both trim runs at fast_hot, the tha run at fast_hot).
@@ -157,9 +159,12 @@ every other block is its schematic.
      - Find the cause at the circuit or the deck, easing nothing.
      - Cause found: a Newton divergence in a soft-saturated CML transistor
        drives its thermal node below 0 K and the NaN persists in every
-       retry (doc/failures.md). Fixed in the decks: every adc, trim, stress
-       and kickback run completes. The tha bench powers up by transient
-       too and completes at every corner and crossing.
+       retry (doc/failures.md). Fixed in the decks: every adc, trim, stress,
+       kickback and step run completes, with breakpoints every 0.25 ns
+       through the first 100 ns of each power-up, where the comparator
+       inputs sit saturated until the ladder current is up. The tha bench
+       powers up by transient too and completes at every corner and
+       crossing.
    * - R-5
      - Full scale drifts with temperature after a trim at 27 C (-1.3 LSB at
        slow_cold, +2.1 LSB at fast_hot).
@@ -168,8 +173,9 @@ every other block is its schematic.
        the drift's other cause is found.
      - fs_error (trim bench). The output amplifier drifts about twice its re
        share; IL now carries a supply and a temperature share that track
-       the T/H gain (bias cell): met at typ and slow_cold, 0.54 and 0.67 LSB
-       for two fast_hot samples after the T/H's instances were split.
+       the T/H gain (bias cell), re-sized on the split T/H from trim runs
+       that separate supply and temperature: met at every corner, 0.39 LSB
+       at worst (slow_cold).
    * - R-6
      - Vce over 1.5 V at slow_cold: the bias cell's VCAS follower XFA
        (1.5006 V) and the bottom ladder follower at TRIM = 15 (1.539 V).
@@ -184,8 +190,8 @@ every other block is its schematic.
        within the half period at every corner.
      - project row comparator_decision (comparator_tran bench): +-1 mV
        inputs, each the opposite sign of the last, read 240 ps after the
-       latch edge at half the full swing or more: 0 wrong at typ and
-       slow_cold, 1 at fast_hot (pending).
+       latch edge at half the full swing or more: 0 wrong at every corner
+       (met) after the self-heating memory was found (P-3).
    * - R-8
      - The test path reads a word that changes under TCK.
      - high
@@ -219,8 +225,9 @@ every other block is its schematic.
      - high
      - Budget the error at the latch edge, all causes together: at most 3 mV
        for the worst sample at slow_cold.
-     - project row hold_to_latch (step bench, extracted ladder): 4.36, 3.70
-       and 4.44 mV at typ, slow_cold and fast_hot (pending).
+     - project row hold_to_latch (step bench, extracted ladder): 4.45, 3.98
+       and 4.45 mV at typ, slow_cold and fast_hot (pending with five
+       recorded attempts, doc/failures.md).
    * - R-13
      - The coarse budget and the rsil contacts do not fit the ladder as
        sized.
@@ -229,7 +236,10 @@ every other block is its schematic.
        needed, 3 contacts a fine head.
      - ladder_settle (extracted ladder), and the layout's contacts as in
        R-11. The coarse arrays keep IL and 2R segments; their extracted
-       taps carry 19.6 fF of wiring each.
+       taps carry 19.6 fF of wiring each. Coarse arrays at 4·IL and 12.5
+       ohm were drawn and passed the ladder's configuration, but moved the
+       worst tap by -0.4 to +0.2 mV and cost 2 mV of hold_to_latch at typ:
+       dropped (doc/failures.md).
    * - R-14
      - Test-mode entry counts a word never loaded, and cml2cmos feeds
        mid-rail levels to the logic in mission mode.
@@ -242,9 +252,10 @@ every other block is its schematic.
      - medium
      - 0.1 LSB for the tester's reading and step error, 0.13 LSB for drift.
        The datasheet states the ramp accuracy.
-     - fs_error (drift over temperature and supply within 0.13 LSB at the
-       locked corners before the T/H's split), the datasheet (not written
-       yet).
+     - fs_error: the drift against the trim at 27 C and 2.5 V is -0.26 %
+       (0.08 LSB) at fast_hot and -0.10 to -0.16 % at slow_cold (trim
+       bench, samples 1 to 4), within the 0.13 LSB. The datasheet is not
+       written yet.
    * - R-16
      - The simulation budget does not fit 30 minutes on 8 cores.
      - medium
@@ -273,3 +284,21 @@ every other block is its schematic.
      - doc/crossed_corners.md: ladder_settle misses everywhere, isrc_match
        0.27 % at slow_hot, one comparator decision at fast_hot_low, 32
        cml2cmos words at slow_fast_rc (signoff/pending, crossed_*).
+   * - P-3
+     - A 1 mV decision after a large input of the other sign comes out
+       wrong at fast_hot: the master data pair and the preamp input devices
+       keep a self-heating difference for about 5 ns, and the latch pair's
+       floating emitter lets the tracked signal decay at the latch edge.
+     - high
+     - Preamp loads of 684 ohm (gain 13) and a 70 kohm rhigh bleed that
+       keeps the latch pair conducting while the master tracks.
+     - comparator_decision (comparator_tran bench): 0 wrong at every corner
+       and at fast_hot with 2.375 V. offset_sigma unchanged.
+   * - P-4
+     - The T/H output tails' gate line VBNO sat 0.26 to 0.45 mV low while
+       clocked (the edges at E3 kick it through the tails' gate-drain
+       capacitance), which lifted every tap 1.2 to 2.6 mV.
+     - medium
+     - VBNO's filter capacitor from 4 to 20 pF.
+     - ladder_settle (kickback bench): the clocked offset fell to 0.9 to
+       1.6 mV; the worst tap 1.55, 2.96 and 3.38 mV (pending).

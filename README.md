@@ -43,8 +43,8 @@ cells and generators); `make layout` writes build/ladder.gds.
 ## Results
 
 The figures below are from one whole run of `make signoff` (`signoff run`
-on signoff/ladder.toml and signoff/salfa.toml) on commit fe70abb; the
-commits after it change documents only. Every whole-converter row simulates the extracted ladder
+on signoff/ladder.toml and signoff/salfa.toml) on commit dc6d047; the
+commits after it change documents and the pending list only. Every whole-converter row simulates the extracted ladder
 (Magic, capacitance only); every other block is its schematic. Corners:
 typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C, fast_hot = ff 2.625 V
 85 C. "2 samples" and the like are fixed-seed mismatch runs. Every run of
@@ -54,17 +54,17 @@ found at 27 C and 2.5 V, then kept) before it converts.
 
 | Row (limit) | typ | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|
-| enob_tt (>= 4.4 bit) | **4.70** | | | adc | met |
+| enob_tt (>= 4.4 bit) | **4.71** | | | adc | met |
 | code_errors_tt (0) | **0** | | | adc | met |
-| power_tt (<= 450 mW) | **399.0** | | | adc | met |
-| enob (>= 4.1 bit, 2 samples) | **5.02, 4.69** | **4.88, 4.75** | **4.75, 4.85** | adc | met |
+| power_tt (<= 450 mW) | **400.3** | | | adc | met |
+| enob (>= 4.1 bit, 2 samples) | **5.05, 4.97** | **4.84, 5.00** | **4.76, 4.76** | adc | met |
 | code_errors (0, 2 samples) | **0, 0** | **0, 0** | **0, 0** | adc | met |
 | enob_3gs (stretch, >= 4.2 bit) | 5.02 (14 code errors) | | | adc | stretch, met |
-| ladder_settle (<= 1.25 mV, worst single tap) | 3.57 | 1.81 | 5.15 | kickback | not met (R-3) |
-| offset_sigma (<= 2.5 mV, 30 samples) | **1.07** | **0.98** | **1.29** | comparator | met |
-| fs_error (<= 0.5 LSB, 4 samples) | **0.01-0.31** | **0.08-0.35** | 0.33-0.67 | trim | not met at fast_hot (2 of 4) |
-| fs_error_untrimmed (reported) | +0.27 to +1.39 | -0.43 to +0.65 | +1.04 to +2.17 | trim | reported |
-| vce_max (<= 1.5 V at 2.625 V) | **1.437** | **1.455** | **1.364** | stress | met |
+| ladder_settle (<= 1.25 mV, worst single tap) | 1.55 | 2.96 | 3.38 | kickback | not met (R-3, five attempts) |
+| offset_sigma (<= 2.5 mV, 30 samples) | **1.05** | **0.96** | **1.26** | comparator | met |
+| fs_error (<= 0.5 LSB, 4 samples) | **0.03-0.25** | **0.01-0.39** | **0.02-0.33** | trim | met |
+| fs_error_untrimmed (reported) | +0.37 to +1.67 | -0.36 to +0.90 | +1.40 to +2.74 | trim | reported |
+| vce_max (<= 1.5 V at 2.625 V) | **1.438** | **1.453** | **1.366** | stress | met |
 | bias_pm (>= 45 deg) | **59.7** | **64.2** | **54.7** | loop | met |
 | startup (<= 1000 ns) | **189** | **201** | **202** | startup | met |
 | inl, dnl, missing_codes, enob_model_tt | | | | model | not built yet |
@@ -74,15 +74,15 @@ The project's own rows are listed in signoff/salfa.toml.
 
 | Row | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| hold_to_latch (<= 3 mV) | 4.36 mV | 3.70 mV | 4.44 mV | step (not met) |
-| comparator_decision (0 wrong of +-1 mV) | **0** | **0** | 1 (not met) | comparator_tran |
-| T/H gain in track (0.9 to 1.1) | **0.971** | **0.989** | **0.939** | tha |
+| hold_to_latch (<= 3 mV) | 4.45 mV | 3.98 mV | 4.45 mV | step (not met, five attempts) |
+| comparator_decision (0 wrong of +-1 mV) | **0** | **0** | **0** | comparator_tran |
+| T/H gain in track (0.9 to 1.1) | **0.971** | **0.988** | **0.939** | tha |
 | T/H bandwidth (>= 4 GHz) | **20.1 GHz** | **15.3 GHz** | **25.4 GHz** | tha |
-| T/H THD at 968.75 MHz (<= -40 dB) | **-59.1 dB** | **-60.1 dB** | **-58.6 dB** | tha |
+| T/H THD at 968.75 MHz (<= -40 dB) | **-59.7 dB** | **-60.6 dB** | **-58.7 dB** | tha |
 | T/H aperture delay (recorded; the adc deck states 39.93 ps) | 39.9 ps | 43.5 ps | 35.8 ps | tha |
 | codes 0 and 31 at 2x overrange, TRIM 15 and 8 (0 wrong words) | **0** | **0** | **0** | stress |
-| vce_max at TRIM = 15 (<= 1.5 V) | **1.437 V** | **1.455 V** | **1.364 V** | stress |
-| slow and hot (slow_cold at 85 C) | | ENOB **4.79**, code errors **0**, tap error 2.90 mV | | adc, kickback |
+| vce_max at TRIM = 15 (<= 1.5 V) | **1.438 V** | **1.453 V** | **1.366 V** | stress |
+| slow and hot (slow_cold at 85 C) | | ENOB **4.67**, code errors **0**, tap error 2.43 mV | | adc, kickback |
 | encoder words, cml2cmos words (0) | **0, 0** | **0, 0** | **0, 0** | encoder |
 | isrc output match (<= 0.2 %), trim step (1.5 to 1.85 %) | **0.12 %, 1.65 %** | **0.11 %, 1.65 %** | **0.18 %, 1.65 %** | isrc |
 
@@ -97,22 +97,26 @@ against transistors) are run by `make crossed` outside CI and written to
 
 ![Spectrum and codes, adc bench at typical, extracted ladder](doc/spectrum_typ.png)
 
-The spectrum above is from the adc bench at typical (trim code 6, ENOB 4.70)
-in the clean-clone `.ci/run` of commit 76f9719, with the extracted ladder
+The spectrum above is from the adc bench at typical (trim code 6, ENOB 4.71)
+in the whole `make signoff` run of commit dc6d047, with the extracted ladder
 and every other block schematic; `make run` makes the same plot in
 build/run/spectrum.png.
 
-Run time (DR-7, R-16): one whole-converter adc run takes about 14 CPU-minutes
+Run time (DR-7, R-16): one whole-converter adc run takes about 16 minutes
 (ngspice, single thread, KLU, reltol 1e-4, 0.5 us power-up and 35 ns
 clocked, extracted ladder), plus about 3.5 for the tester's trim that the
-adc bench now runs first. The whole `make signoff` of this table took
-3215 s on this machine's 8 cores, with one more simulation running beside
-it; the runs add up to about 370 core-minutes (adc 160, stress 82, trim 53,
-step 39, tha 15, encoder 9, kickback 7, the rest 8). That is over the
-plan's 30 minutes and 240 core-minutes (R-16): the DC threshold sweep that
-was to replace the trim's transient cannot start (no operating point of
-the macro converges), and the nine adc runs alone take 160. The time of
-the clean-clone `.ci/run` is recorded in the closing note of the issue.
+adc bench runs first. The whole `make signoff` of this table took 3693 s
+for signoff/salfa.toml on this machine's 8 cores, with one more simulation
+running beside it; measured from each run's files, the runs add up to
+about 450 core-minutes (adc 182, stress 94, trim 84, step 45, tha 16,
+kickback 12, encoder 9, the rest 9). That is over the plan's 30 minutes
+and 240 core-minutes (R-16), and more than the 370 core-minutes of the
+previous whole run: every power-up now puts breakpoints every 0.25 ns
+through its first 100 ns, which the runs need to complete (doc/failures.md),
+and the nine trimmed adc runs alone take 182. The DC threshold sweep that
+was to replace the trim's transient cannot start (no operating point of the
+macro converges). The time of the clean-clone `.ci/run` is recorded in the
+closing note of the issue.
 
 ## Commands
 

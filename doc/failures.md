@@ -94,6 +94,16 @@ found by hand analysis of the levels before simulation.
 - **hold_to_latch rose from 2.88 to 3.62 mV at typ with the common-mode
   replica** (step bench). About 0.6 mV of it is the THP capacitors. Still
   open.
+- **Every tap sat 1.2 to 2.6 mV high while clocked** (kickback bench, every
+  corner, extracted ladder; the bench now prints the clocked offset and the
+  transient apart, and reads LA/LB). Cause: the output tails' gate line
+  VBNO sat 0.26 to 0.45 mV low under the clock, because the edges at E3
+  kick it through the tails' gate-drain capacitance; holding VBNO at its
+  stopped-clock value in a diagnostic run took LA's offset from 1.17 to
+  0.37 mV at fast_hot. 5.4 pF more on VBN, or VBNO from a reference of its
+  own, did not help. Fix: VBNO's capacitor from 4 to 20 pF. The worst tap
+  went from 3.52, 1.81 and 5.15 mV to 1.55, 2.78 and 3.38 mV (typ,
+  slow_cold, fast_hot), and hold_to_latch from 4.21 to 4.45 mV at typ.
 
 ## Ladder layout
 
@@ -185,6 +195,20 @@ found by hand analysis of the levels before simulation.
   all fail, so `.dc` cannot start. The trim stays a transient: the power-up
   is 350 ns instead of 500 ns (full scale at 310 ns within 0.002 LSB of its
   value at 1 us, typ), about 20 % faster.
+- **The trim's tester run stopped again at fast_hot, sample 3** (26.8 ns,
+  "timestep too small", the self-heating NaN; after the bias change for
+  full scale), and the kickback and step runs at typ stopped at 37.0 and
+  36.8 ns after VBNO got 20 pF. From the raw file up to the first stop: the
+  ladder current was just coming up, and until it is up every tap sits one
+  Vbe below LA/LB, so the comparators' input devices sit saturated
+  (internal base-collector +0.23 to +0.32 V). Fix: every deck that powers
+  the macro up from 0 V (adc, trim, stress, kickback, step) puts
+  breakpoints every 0.25 ns through its first 100 ns (the adc and trim
+  decks had them every 0.5 ns, the others none); the runs complete, and
+  the trim runs that completed before give the same figures. This costs
+  run time, and the saturated inputs at power-up remain: a circuit that
+  keeps the comparator inputs out of saturation until the ladder current
+  is up is the follow-up.
 - **A front-end-only trim deck stopped** (trim, slow_cold at 85 C, sample 3,
   36.3 ns, naming comparator 31's XQSC2). The bench stays on the whole
   macro, which ran the same case through. It was no faster.
@@ -216,11 +240,28 @@ found by hand analysis of the levels before simulation.
   blocks.
 - **A 1 mV decision after a 1 mV decision of the other sign came out wrong
   at fast_hot** (comparator_tran, cycle 3: -1 mV read as +0.29 V 240 ps
-  after the latch edge; every later cycle right; also at the crossed corner
-  fast_hot_low). Cause not isolated: turning self-heating off on the 32
-  preamp input devices changed the end comparators' memory in the step
-  bench little (-2.05 to -1.94 mV), so input-device thermal memory is not
-  its main part.
+  after the latch edge; also at fast_hot with 2.375 V). Cause: self-heating.
+  After the long +-50 mV inputs the master data pair keeps a 2.9 K
+  difference and the preamp input devices 0.3 K, which fade with a thermal
+  time constant of about 5 ns (11.35 kK/W and 0.43 pF an Nx=1 device). With
+  self-heating off on the comparator's devices the outputs were symmetric
+  and cycle 3 was right, and with it off on the data pair or on the input
+  devices alone the offset about halved. While the master tracks, its
+  latch pair's emitter floats about 0.3 V high, so at the latch edge
+  neither pair conducts for a moment and the tracked difference shrinks to
+  0.5 to 0.74 of itself while the thermal offset does not. Ruled out by
+  runs: the master's reset (its old state is gone 150 ps into track), the
+  preamp's recovery, kickback and the clock amplitude. Tried and dropped:
+  a master data pair of Nx=2 (preamp time constant 21.7 ps), more preamp
+  current, a master tail of 3 units, Nx=2 cascodes, an lv nMOS bleed (Vds
+  1.8 V). Fix: preamp loads of 684 ohm (gain 13 at typ, time constant
+  12.6 to 17.7 ps) and a 70 kohm rhigh bleed that keeps 14 to 36 uA in the
+  latch pair while the master tracks. The decision now holds down to
+  +-0.8 mV at fast_hot; offset_sigma is unchanged (1.05, 0.96 and 1.26 mV).
+- **A 0.40 V preamp drop put XQMD2 at 1.52 V Vce** (comparator_tran,
+  slow_cold, 2.625 V). Cause: the off data device sees the preamp drop plus
+  Vbe plus the master's overshoot at the return to track. Fix: the drop
+  stays at 0.34 V (1.44 V).
 
 ## Encoder and cml2cmos
 
@@ -287,6 +328,18 @@ found by hand analysis of the levels before simulation.
   1010 ppm/K and 7.3 %/V: fs_error 0.04 to 0.27 LSB at the locked corners.
   Both currents are rppd-based and shrink at wcs, so slow and hot is under
   corrected (up to 0.42 LSB at slow_cold and 85 C, not a row).
+- **Full scale 1.3 % low at fast_hot after the T/H's pairs were split**
+  (trim bench, fast_hot: 0.67 and 0.54 LSB for samples 1 and 4). Split
+  with trim runs at the corner's supply and 27 C, and at 2.5 V and the
+  corner's temperature (samples 1 and 2): the supply share gave -2.7 %/V at
+  fast_hot and -1.0 %/V at slow_cold, the temperature share -118 and
+  -186 ppm/K, so both were over corrected for the split T/H, whose drift is
+  smaller than the one they were sized on. Fix: RS from 100 to 123 kohm
+  (13 to 10.6 uA), MTI from 0.3 to 0.26 of IT, and Rb 3.9 % longer so that
+  ILREF stays at 125 uA. Full scale now moves -0.26 % at fast_hot and -0.10
+  to -0.16 % at slow_cold against the trim at 27 C and 2.5 V: fs_error 0.08
+  to 0.41 LSB (fast_hot), 0.06 to 0.29 (slow_cold) and 0.00 to 0.40
+  (typ).
 
 ## Benches
 
@@ -297,20 +350,79 @@ found by hand analysis of the levels before simulation.
   Fix: they follow the deck's defaults, as signoff writes a deck bench; a
   test reads the value ngspice uses.
 
-## Figures not met yet (whole signoff run of this work, extracted ladder)
+## Rows not met, with their attempts
 
-- **ladder_settle: 1.81 to 5.15 mV against 1.25 mV** (kickback bench, worst
-  single tap; 2.90 mV at slow_cold and 85 C). The common-mode replica cut
-  the step at LA/LB, but the taps still sit 1 to 2.5 mV off their
-  stopped-clock value in the clocked track phase, and the coarse array's
-  own time constant is unchanged. Next: coarse arrays with their own
-  current and lower segment resistance (R-13).
-- **hold_to_latch: 3.70 to 4.44 mV against 3 mV** (step bench). The T/H's
-  separate instances, which brought code_errors to 0 at every corner and
-  sample, and the extracted coarse taps each added to it.
-- **fs_error: 0.54 and 0.67 LSB at fast_hot for two of four samples**
-  (trim bench). The IL share that tracks the T/H gain was sized on the T/H
-  before its pairs became separate instances, and the new T/H's drift has
-  not been split into its parts.
-- **comparator_decision: one wrong decision at fast_hot** (comparator_tran).
-  Cause not isolated.
+Each row below is listed in signoff/pending with its best figure. The
+attempts are numbered in the order they were made; the figures name their
+bench and corner, and come from the schematic with the extracted ladder
+unless a line says otherwise.
+
+### ladder_settle and ladder_settle_slow_hot (kickback bench, <= 1.25 mV)
+
+Best figure: 1.55 mV at typ, 2.96 mV at slow_cold, 3.38 mV at fast_hot and
+2.43 mV at slow_cold and 85 C (whole signoff run of this work). Cause:
+every tap follows LA/LB, the T/H output; the ladder's own share is under
+0.05 mV (the tap means equal LA/LB's within it, and the coarse-bottom and
+follower changes below did not move it). Two parts of the T/H output made
+it. With the clock running, VBNO sat 0.26 to 0.45 mV low, because the edges
+at E3 kick it through the output tails' gate-drain capacitance, so LA/LB
+and every tap sat 1.2 to 2.6 mV high; attempt 5 removed most of this, and
+0.9 to 1.6 mV of clocked offset remains. At the return to track LA/LB's
+common-mode step peaks at +10 to +18 mV 40 to 60 ps after the latch edge
+and swings back with a late lobe, still +6.5 mV at 100 ps at typ and
+fast_hot; at the slow corners the peak comes about 60 ps after the edge,
+too late for the coarse array (Elmore 40 to 60 ps) to carry it before the
+reading.
+
+1. Common-mode replica in the T/H (four 225 fF capacitors into the output
+   cascode emitters): LA/LB's step fell from +44 to +10 to +14 mV and the
+   worst tap to 1.72 to 3.86 mV on the schematic ladder; with the extracted
+   ladder and the T/H's separate instances 3.57, 1.81 and 5.15 mV (typ,
+   slow_cold, fast_hot) and 2.90 mV at slow_cold and 85 C. Kept.
+2. Coarse arrays at 4·IL and 12.5 ohm (R-13), drawn, with their own cascode
+   gate line and VCF 50 mV lower; the ladder's configuration passed (DRC 0,
+   LVS match, threshold_error 0.03 to 0.30 mV): 3.42, 2.00 and 4.78 mV,
+   3.02 mV at slow_cold and 85 C, but hold_to_latch rose from 4.36 to 6.31
+   mV at typ (cause not found; LA sits 50 mV lower). Dropped.
+3. 150 fF more on LA and LB (4.57 mV at fast_hot, slows the signal path)
+   and coarse-bottom cascodes of a quarter the width (5.15 mV, no change).
+   Dropped.
+4. Replica capacitors from 51 to 250 fF (fast_hot: 3.51 to 5.59 mV, best
+   3.16 mV at 100 fF, which gave 3.53 mV at typ and 5.86 mV at slow_cold
+   and 85 C). No value serves every corner. Dropped.
+5. VBNO's capacitor from 4 to 20 pF, which holds VBNO within 0.1 mV of its
+   stopped-clock value: 1.55, 2.96 and 3.38 mV, and 2.43 mV at slow_cold
+   and 85 C, against 3.52 mV at typ just before it and 1.81, 5.15 and 2.90
+   mV in the previous whole run. slow_cold got worse and the worst corner
+   better. Kept.
+
+### hold_to_latch (step bench, <= 3 mV)
+
+Best figure: 3.98 mV at slow_cold; 4.45 mV at typ and at fast_hot (whole
+signoff run of this work). Cause, from the split at typ: in track the hold
+nodes overshoot each step by 32 % and decay with a 40 to 50 ps tail (the
+split input tails put about 220 fF of drain capacitance on E1, which
+bypasses RE1), so at the sampling instant they are still 3.7 % high; over
+the hold they droop 1.2 % under the output pair's signal base current; LA-
+LB, the coarse arrays and the fine taps lag with a tail of about 60 ps at
+the latch edge; and the end comparators' preamps add about 2 mV whose cause
+is not isolated (turning off the input devices' self-heating changed it
+little).
+
+1. Short coarse-bottom cascodes, Ch 600 fF and the output pair at 6.5 mA
+   (schematic ladder): 31.4 to 2.84 mV at typ. Kept.
+2. Extracted ladder with the coarse rows beside the follower blocks: 4.58
+   to 3.53 mV at typ. Kept.
+3. The comparator's new preamp loads and latch bleed (above): 4.44 to 4.30
+   mV at fast_hot; the end comparators' part did not change. Kept.
+4. In the T/H, one shared input tail with RE1 split, 80 fF across E1, an RC
+   lead across RE2 (2 x 50 ohm, 400 fF), a cross-coupled droop pair (5 uA a
+   side, 35 kohm) and 228 kohm from VCC to each hold node: 2.33 mV at typ
+   and 2.20 mV at slow_cold (hand runs of the step deck); fast_hot was not
+   completed. Not taken: the zero-input front-end offset over seeds 1 to 8
+   rose from 5.15 to 7.28 mV rms in the same deck, the T/H's gain fell 4.8
+   % instead of 3.9 % from 27 to 85 C, which the full-scale shares just
+   sized cannot follow, and the droop pair overcompensated by 1.7 % at
+   fast_hot.
+5. VBNO's 20 pF (ladder_settle, attempt 5): 4.21 to 4.45 mV at typ. Kept
+   for the ladder.
