@@ -121,3 +121,15 @@ def test_missing_or_garbled_input_fails(tmp_path):
     res = subprocess.run([sys.executable, str(ROOT / "scripts" / "kickback_post.py"), str(tmp_path)],
                          capture_output=True, text=True)
     assert res.returncode != 0 and "kickback_post:" in res.stderr
+
+
+def test_missing_or_short_top_record_fails(tmp_path):
+    write_run(tmp_path, {})
+    (tmp_path / "kick_top.txt").unlink()
+    with pytest.raises(kp.m.MeasureError):
+        kp.measure(tmp_path)
+    write_run(tmp_path, {})
+    data = np.loadtxt(tmp_path / "kick_top.txt")
+    np.savetxt(tmp_path / "kick_top.txt", data[data[:, 0] > P["tfall0"] - 0.5e-9])
+    with pytest.raises(kp.m.MeasureError):
+        kp.measure(tmp_path)
