@@ -337,9 +337,9 @@ found by hand analysis of the levels before simulation.
   smaller than the one they were sized on. Fix: RS from 100 to 123 kohm
   (13 to 10.6 uA), MTI from 0.3 to 0.26 of IT, and Rb 3.9 % longer so that
   ILREF stays at 125 uA. Full scale now moves -0.26 % at fast_hot and -0.10
-  to -0.16 % at slow_cold against the trim at 27 C and 2.5 V: fs_error 0.08
-  to 0.41 LSB (fast_hot), 0.06 to 0.29 (slow_cold) and 0.00 to 0.40
-  (typ).
+  to -0.16 % at slow_cold against the trim at 27 C and 2.5 V. fs_error in
+  the whole run of this work, with the new comparator too: 0.02 to 0.33 LSB
+  (fast_hot), 0.01 to 0.39 (slow_cold) and 0.03 to 0.25 (typ).
 
 ## Benches
 
