@@ -56,7 +56,8 @@ Vckn CKNS CKM pulse(-0.1 0.1 {tlo-2.75n} {tedge} {tedge} {0.5/fclk-tedge} {1/fcl
 Vckm CKM 0 pwl(0 0 {tramp} {vdd-0.3})
 * breakpoints every 0.25 ns for the first 100 ns: until the ladder current is
 * up every tap sits one Vbe below LA/LB and the comparator input devices
-* saturate, and with 1 ns steps a step diverged there (doc/failures.md)
+* saturate; the kickback and step decks stopped there with 1 ns steps
+* (doc/failures.md)
 Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
 Rpu PU 0 1k
 Rckp CKPS CLKP 50
