@@ -1,4 +1,7 @@
-* comparator: input-referred offset by one DC sweep (one value a mismatch sample)
+SALFA comparator: input-referred offset from one DC sweep
+* ------------------------------------------------------------------------------
+* comparator.sp  comparator offset from one DC sweep
+* ------------------------------------------------------------------------------
 * The DUT is driven as in the array: each input through 30 ohm (fine-tap
 * impedance) at the fine-tap common mode VCC-1.12 V; the clock is static low
 * (CKP at L2 low, CKN at L2 high) from emitter followers, so the master is
@@ -11,14 +14,14 @@ VCC vcc 0 {vdd}
 * logic supply is not used by the comparator; a 10 kohm load keeps the source defined
 VDL vdl 0 {vdd_logic}
 RDL vdl 0 10k
-*
-* ---- bias lines
+
+* ---- bias lines --------------------------------------------------------------
 IBN vcc vbn 100u
 XMBN vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 VCS vcc vcas_s 0.35
 RCS vcas_s vcas 20
-*
-* ---- clock: L1 levels through 50 ohm into emitter followers -> L2
+
+* ---- clock: L1 levels through 50 ohm into emitter followers -> L2 ------------
 VCKP ckp_s vcc -0.3
 VCKN ckn_s vcc 0
 RCKP ckp_s ckp_b 50
@@ -29,19 +32,19 @@ IFP ckp 0 1m
 IFN ckn 0 1m
 XWCP ckp 0 cparasitic c=20f
 XWCN ckn 0 cparasitic c=20f
-*
-* ---- inputs: fine-tap common mode VCC-1.12 V, +-vd/2, 30 ohm a side
+
+* ---- inputs: fine-tap common mode VCC-1.12 V, +-vd/2, 30 ohm a side ----------
 VCM vcc cm 1.12
 VD vd 0 0 ac 1
 EIP inp_s cm vd 0 0.5
 EIN inn_s cm vd 0 -0.5
 RIP inp_s inp 30
 RIN inn_s inn 30
-*
-* ---- DUT
+
+* ---- DUT ---------------------------------------------------------------------
 XDUT vcc 0 inp inn ckp ckn qp qn vbn vcas comparator
-*
-* ---- output load: three encoder gate inputs a side (npn bases of single-level
+
+* ---- output load: three encoder gate inputs a side (npn bases of single-level ---
 * ECL gates against a VCC-0.15 V reference, 0.3 mA tails) + 20 fF wire
 VREFL vcc refl 0.15
 XWQP qp 0 cparasitic c=20f

@@ -1,6 +1,7 @@
-* isrc: DC check of the ladder current source against the TRIM code, and of
-* the match between its six outputs (schematic, bias + ladder_isrc).
-*
+SALFA isrc: ladder current against TRIM, and output match
+* ------------------------------------------------------------------------------
+* isrc.sp  ladder current source at DC
+* ------------------------------------------------------------------------------
 * The bias cell makes ILREF from VREF (1.2 V through 1 kohm, as the host's
 * bandgap). The ladder's nodes are held by bench voltage sources at their
 * nominal levels (CBA/CBB VCC-0.575 V, A0/B0 VCC-1.14 V, A32/B32 VCC-1.34 V),

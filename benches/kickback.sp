@@ -1,4 +1,7 @@
 SALFA kickback: ladder taps under a running clock, against the stopped clock
+* ------------------------------------------------------------------------------
+* kickback.sp  ladder taps under a running clock
+* ------------------------------------------------------------------------------
 * Input stage, T/H, buffered ladder and the 31 comparators on transistors
 * (with bias, ladder_isrc and clkbuf), DC input, clock running at 2 GS/s.
 * Figure tap_error_mv (scripts/kickback_post.py): the largest deviation, over

@@ -1,5 +1,7 @@
-* ladder_dc: comparator thresholds of the ladder alone at DC (zero input)
-*
+SALFA ladder_dc: comparator thresholds of the ladder alone at DC
+* ------------------------------------------------------------------------------
+* ladder_dc.sp  ladder thresholds at DC
+* ------------------------------------------------------------------------------
 * The ladder's neighbours are bench sources at their levels: LA and LB at
 * VCC-0.375 V (the T/H loads), 2*IL sunk at CBA and CBB, IL sourced into
 * A0/B0 and sunk from A32/B32, VBNH from one hv unit carrying 100 uA (7.5

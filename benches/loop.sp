@@ -1,6 +1,7 @@
-* loop: loop gain and phase margin of every feedback loop in the bias cell
-* (schematic, bias + ladder_isrc).
-*
+SALFA loop: loop gain and phase margin of the bias loops
+* ------------------------------------------------------------------------------
+* loop.sp  bias loop gain and phase margin
+* ------------------------------------------------------------------------------
 * Method: Tian's two-injection probe (Tian et al., "Striving for small-signal
 * stability", IEEE Circuits and Devices Magazine, 2001). Each loop's feedback
 * link inside the bias cell is an rppd stub with m = mfb; here mfb = 1e-12

@@ -1,5 +1,7 @@
-* startup: bias + ladder_isrc start-up on a supply ramp (schematic).
-*
+SALFA startup: bias and ladder_isrc start-up on a supply ramp
+* ------------------------------------------------------------------------------
+* startup.sp  bias start-up on a supply ramp
+* ------------------------------------------------------------------------------
 * VCC ramps 0 -> {vdd} in 100 ns (from 10 ns), VDDL 0 -> {vdd_logic} with it,
 * through 0.1 ohm. Two runs:
 *   vrefr=0: VREF 1.2 V (through 1 kohm) present from the start, as a bandgap

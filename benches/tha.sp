@@ -1,4 +1,7 @@
 SALFA tha: track-and-hold with its clock, bias and ladder load
+* ------------------------------------------------------------------------------
+* tha.sp  T/H with its clock, bias and ladder load
+* ------------------------------------------------------------------------------
 * The T/H (cells/tha.spice) driven from 50 ohm a side, clocked by clkbuf from
 * the CLK pins, biased by bias and ladder_isrc, loaded by the ladder as in the
 * converter (the fine taps carry 40 fF each, a fair equivalent of the 31

@@ -1,15 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the adc bench: ENOB and code errors of the whole converter.
-
-Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
-  adc_params.txt  fclk, tfirst, tap, tstrobe, nsamp, amp (written by the deck)
-  adc_out.txt     DP-DN of bits 0..4 against time
-Sample n (n = 0..nsamp-1) is taken at the falling CLK edge tfirst + n/fclk
-plus the aperture delay tap; its input is amp*sin(2*pi*31/64*n) (the deck
-states the phase so), and its code is on DP/DN 2 periods plus tstrobe after
-that edge (fixed latency). Prints enob and code_errors; exits 1 with a
-message when an input is missing or garbled.
-"""
+# ------------------------------------------------------------------------------
+# adc_post.py  ENOB and code errors of the adc bench
+# ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -24,6 +16,17 @@ LATENCY_PERIODS = 2
 
 
 def measure(folder):
+    """ENOB and code errors of the whole converter from one run folder.
+
+    Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
+      adc_params.txt  fclk, tfirst, tap, tstrobe, nsamp, amp (written by the deck)
+      adc_out.txt     DP-DN of bits 0..4 against time
+    Sample n (n = 0..nsamp-1) is taken at the falling CLK edge tfirst + n/fclk
+    plus the aperture delay tap; its input is amp*sin(2*pi*31/64*n) (the deck
+    states the phase so), and its code is on DP/DN 2 periods plus tstrobe after
+    that edge (fixed latency). Prints enob and code_errors; exits 1 with a
+    message when an input is missing or garbled.
+    """
     folder = Path(folder)
     p = m.load_params(folder / "adc_params.txt", PARAMS)
     n = int(round(p["nsamp"]))

@@ -2,15 +2,9 @@
 # ------------------------------------------------------------------------------
 # crossed_corners.py  block benches at the crossed corners
 # ------------------------------------------------------------------------------
-"""Usage: python3 scripts/crossed_corners.py [-j CORES] [--from-runs]
-
-Writes build/crossed/crossed.toml (salfa.toml plus the crossings as corners),
-runs each block's shortest bench once at every crossing through signoff sim,
-and writes doc/crossed_corners.md from the tables those runs leave. A run that
-stops or a row that misses is written down as signoff printed it.
---from-runs writes the page again from the runs in build/crossed, with the
-commit they ran on (build/crossed/commit.txt), and runs nothing.
-"""
+# Usage: python3 scripts/crossed_corners.py [-j CORES] [--from-runs]
+# --from-runs writes doc/crossed_corners.md again from the runs in
+# build/crossed and runs nothing.
 import argparse
 import re
 import subprocess

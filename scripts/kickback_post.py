@@ -1,25 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the kickback bench: ladder tap error 100 ps after the latch edge.
-
-Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
-  kick_params.txt  fclk, tfall0, tedge, nwarm, ncount, tafter
-  kick_tran.txt    the 31 comparator tap pairs A_k - B_(32-k), then the 66
-                   single taps A0, B0, ..., A32, B32, against time; the value
-                   1 ns before the first clock edge (tfall0), with the clock
-                   stopped high, is the DC value of each
-  kick_top.txt     LA and LB, the tops of the coarse arrays, the same way
-The latch edge n is the CLK pin's rising edge, 50 % at
-tfall0 + (n + 1/2)/fclk + tedge/2; edges nwarm .. nwarm+ncount-1 are counted,
-each read tafter later. Prints tap_error_mv (worst single tap, the locked
-row's figure) and tap_error_pair_mv (worst pair, for the record), each the
-largest magnitude of (value - DC value).
-
-For the record it also splits the single-tap error: tap_offset_mv is the
-largest clocked offset, a tap's mean over the counted clock periods less its
-DC value, and tap_transient_mv the largest reading less DC value and offset.
-top_error_mv and top_offset_mv are the same two figures for LA and LB, which
-every tap follows.
-"""
+# ------------------------------------------------------------------------------
+# kickback_post.py  ladder tap error of the kickback bench
+# ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -62,6 +44,27 @@ def worst_deviation(t, waves, dc, times):
 
 
 def measure(folder):
+    """Ladder tap error 100 ps after the latch edge, from one run folder.
+
+    Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
+      kick_params.txt  fclk, tfall0, tedge, nwarm, ncount, tafter
+      kick_tran.txt    the 31 comparator tap pairs A_k - B_(32-k), then the 66
+                       single taps A0, B0, ..., A32, B32, against time; the value
+                       1 ns before the first clock edge (tfall0), with the clock
+                       stopped high, is the DC value of each
+      kick_top.txt     LA and LB, the tops of the coarse arrays, the same way
+    The latch edge n is the CLK pin's rising edge, 50 % at
+    tfall0 + (n + 1/2)/fclk + tedge/2; edges nwarm .. nwarm+ncount-1 are counted,
+    each read tafter later. Prints tap_error_mv (worst single tap, the locked
+    row's figure) and tap_error_pair_mv (worst pair, for the record), each the
+    largest magnitude of (value - DC value).
+
+    For the record it also splits the single-tap error: tap_offset_mv is the
+    largest clocked offset, a tap's mean over the counted clock periods less its
+    DC value, and tap_transient_mv the largest reading less DC value and offset.
+    top_error_mv and top_offset_mv are the same two figures for LA and LB, which
+    every tap follows.
+    """
     folder = Path(folder)
     p = m.load_params(folder / "kick_params.txt", PARAMS)
     t, waves = m.load_waves(folder / "kick_tran.txt", N_PAIRS + N_TAPS)

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Spectrum and output codes of an adc bench run, as a PNG.
-
-Usage: python3 scripts/plot_spectrum.py RUN_FOLDER OUT.png
-RUN_FOLDER is the adc bench's run folder (it holds adc_out.txt and
-adc_params.txt); the figures are the ones scripts/adc_post.py computes.
-"""
+# ------------------------------------------------------------------------------
+# plot_spectrum.py  spectrum and output codes of an adc run
+# ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -14,10 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import adc_post  # noqa: E402
 import salfa_meas as m  # noqa: E402
 
+USAGE = "usage: python3 scripts/plot_spectrum.py ADC_RUN_FOLDER OUT.png"
+
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     import matplotlib
     matplotlib.use("Agg")
@@ -41,7 +40,7 @@ def main(argv):
     a2.set_xlabel("sample")
     a2.set_ylabel("code")
     a2.legend(fontsize=8)
-    fig.suptitle("SALFA adc bench, 968.75 MHz at 2 GS/s, -1 dBFS (schematic)", fontsize=9)
+    fig.suptitle("SALFA adc bench, 968.75 MHz at 2 GS/s, -1 dBFS (ladder extracted, other blocks schematic)", fontsize=9)
     fig.tight_layout()
     Path(argv[2]).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(argv[2], dpi=72)

@@ -2,23 +2,6 @@
 # ------------------------------------------------------------------------------
 # step_post.py  hold-to-latch error of the step bench
 # ------------------------------------------------------------------------------
-"""Post script of the step bench (benches/step.sp).
-
-Reads, in $SIGNOFF_DIR or the folder given as the first argument:
-
-    step_params.txt  fclk tfall0 tedge tap nwarm ncount vstep vramp tr0 tr1 tr2 tr3
-    step_tran.txt    VINP-VINN, CKAP-CKAN, CKBP-CKBN, the 31 preamp outputs
-                     PP-PN and the 31 tap pairs A_k - B_(32-k)
-    step_nodes.txt   (optional) T/H and ladder node pairs for the stage report
-
-The input ramps up from tr0 to tr1 and down from tr2 to tr3 with the clock
-stopped. Each output is inverted against the input on each ramp, and the two
-inverses are averaged at equal output, which cancels the lag of the path.
-Sample n is taken at the CLK-pin falling edge (50 %) plus tap; comparator k
-latches at the rising zero crossing of its clock pair after the CLK-pin
-rising edge. Comparators whose static threshold lies within WINDOW of the
-sampled input are counted.
-"""
 import sys
 from pathlib import Path
 
@@ -149,6 +132,23 @@ def worst(rows):
 # ---------------------------------------------------------------- measurement
 
 def measure(folder):
+    """Hold-to-latch error of the step bench, from one run folder.
+
+    Reads, in $SIGNOFF_DIR or the folder given as the first argument:
+
+        step_params.txt  fclk tfall0 tedge tap nwarm ncount vstep vramp tr0 tr1 tr2 tr3
+        step_tran.txt    VINP-VINN, CKAP-CKAN, CKBP-CKBN, the 31 preamp outputs
+                         PP-PN and the 31 tap pairs A_k - B_(32-k)
+        step_nodes.txt   (optional) T/H and ladder node pairs for the stage report
+
+    The input ramps up from tr0 to tr1 and down from tr2 to tr3 with the clock
+    stopped. Each output is inverted against the input on each ramp, and the two
+    inverses are averaged at equal output, which cancels the lag of the path.
+    Sample n is taken at the CLK-pin falling edge (50 %) plus tap; comparator k
+    latches at the rising zero crossing of its clock pair after the CLK-pin
+    rising edge. Comparators whose static threshold lies within WINDOW of the
+    sampled input are counted.
+    """
     folder = Path(folder)
     p = m.load_params(folder / "step_params.txt", PARAMS)
     t, waves = m.load_waves(folder / "step_tran.txt", 3 + 2 * N_COMP)

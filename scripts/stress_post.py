@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the stress bench: output codes at the 2x-overrange plateaus.
-
-Reads stress_params.txt and stress_out.txt (DP-DN of bits 0..4) in
-$SIGNOFF_DIR or the folder given. The input sits at -2x full scale from tlo
-for 4 ns and at +2x from tlo + 4 ns + tsweep until tswitch, with TRIM = 15;
-then at +2x for tset more and, after a second sweep, at -2x for thi, with
-TRIM = 8. Six strobes a plateau, one clock period apart from 1.35 ns after
-its start, read the output word; on the +2x plateau after the trim step the
-first tset - thi are left to the ladder current. A word other than code 0 at
--2x or code 31 at +2x is an error (design review DR-4). Prints
-overrange_errors.
-"""
+# ------------------------------------------------------------------------------
+# stress_post.py  overrange output words of the stress bench
+# ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -33,6 +24,18 @@ def plateaus(p):
 
 
 def measure(folder):
+    """Output codes at the 2x-overrange plateaus, from one run folder.
+
+    Reads stress_params.txt and stress_out.txt (DP-DN of bits 0..4) in
+    $SIGNOFF_DIR or the folder given. The input sits at -2x full scale from tlo
+    for 4 ns and at +2x from tlo + 4 ns + tsweep until tswitch, with TRIM = 15;
+    then at +2x for tset more and, after a second sweep, at -2x for thi, with
+    TRIM = 8. Six strobes a plateau, one clock period apart from 1.35 ns after
+    its start, read the output word; on the +2x plateau after the trim step the
+    first tset - thi are left to the ladder current. A word other than code 0 at
+    -2x or code 31 at +2x is an error (design review DR-4). Prints
+    overrange_errors.
+    """
     folder = Path(folder)
     p = m.load_params(folder / "stress_params.txt", PARAMS)
     if p["tset"] < p["thi"]:

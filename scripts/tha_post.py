@@ -1,22 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the tha bench: track gain and bandwidth, aperture, THD.
-
-Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
-  tha_params.txt  fclk, tfirst, thold, nsamp, amp, tstep, vstep, trise
-                  (written by the deck)
-  tha_out.txt     LA-LB (held output) and VINP-VINN (input pins) against time
-Track gain and bandwidth come from a small differential step of vstep at
-the sources (rise trise, at tstep) with the clock stopped high: gain is the
-settled output step over vstep, and the -3 dB bandwidth is read from the
-step's frequency response, the spectrum of the output's derivative over
-that of the source ramp.
-Sample n is taken at the CLK-pin falling edge t_n = tfirst + n/fclk (50 %
-point) and read thold later, in the hold phase. A sine of the input
-frequency is fitted to the input pins' waveform, and one to the held
-samples at the instants t_n; the phase difference over 2*pi*fin is the
-aperture delay (effective sampling instant less t_n), wrapped to half an
-input period. Prints gain, bw_ghz, aperture_ps, thd_db, gain_ac.
-"""
+# ------------------------------------------------------------------------------
+# tha_post.py  T/H gain, bandwidth, aperture and THD
+# ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -64,6 +49,24 @@ def step_response(t, out, tstep, vstep, trise):
 
 
 def measure(folder):
+    """Track gain and bandwidth, aperture and THD, from one run folder.
+
+    Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
+      tha_params.txt  fclk, tfirst, thold, nsamp, amp, tstep, vstep, trise
+                      (written by the deck)
+      tha_out.txt     LA-LB (held output) and VINP-VINN (input pins) against time
+    Track gain and bandwidth come from a small differential step of vstep at
+    the sources (rise trise, at tstep) with the clock stopped high: gain is the
+    settled output step over vstep, and the -3 dB bandwidth is read from the
+    step's frequency response, the spectrum of the output's derivative over
+    that of the source ramp.
+    Sample n is taken at the CLK-pin falling edge t_n = tfirst + n/fclk (50 %
+    point) and read thold later, in the hold phase. A sine of the input
+    frequency is fitted to the input pins' waveform, and one to the held
+    samples at the instants t_n; the phase difference over 2*pi*fin is the
+    aperture delay (effective sampling instant less t_n), wrapped to half an
+    input period. Prints gain, bw_ghz, aperture_ps, thd_db, gain_ac.
+    """
     folder = Path(folder)
     p = m.load_params(folder / "tha_params.txt", PARAMS)
     n = int(round(p["nsamp"]))
