@@ -1,6 +1,6 @@
-# ==============================================================================
-# ladder.tcl: the buffered differential ladder, drawn in Magic
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# ladder.tcl  the buffered differential ladder, drawn in Magic
+# ------------------------------------------------------------------------------
 # Run from the project root: magic -dnull -noconsole -rcfile RC layout/ladder.tcl
 
 source layout/ladder_sizes.tcl

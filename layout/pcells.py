@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ==============================================================================
-# pcells.py: one kit PCell written to GDS for the ladder
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# pcells.py  one kit PCell written to GDS for the ladder
+# ------------------------------------------------------------------------------
 # Usage: $PYTHON_EXE layout/pcells.py NAME OUT.gds key=value ...
 # Run once a PCell: the IHP library draws one device a process reliably.
 import os

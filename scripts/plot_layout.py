@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ==============================================================================
-# plot_layout.py: a PNG of a GDS cell in the kit's colours
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# plot_layout.py  a PNG of a GDS cell in the kit's colours
+# ------------------------------------------------------------------------------
 # Usage: $PYTHON_EXE scripts/plot_layout.py GDS CELL OUT.png [WIDTH]
 import os
 import sys

@@ -1,4 +1,6 @@
-"""Known-answer tests of the ENOB and code-error measurements (scripts/adc_post.py)."""
+# ------------------------------------------------------------------------------
+# test_adc_post.py  ENOB and code-error measurement tests
+# ------------------------------------------------------------------------------
 import subprocess
 import sys
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""Known-answer tests of the tap-error measurement (scripts/kickback_post.py)."""
+# ------------------------------------------------------------------------------
+# test_kickback_post.py  tap-error measurement tests
+# ------------------------------------------------------------------------------
 import subprocess
 import sys
 from pathlib import Path

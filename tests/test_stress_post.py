@@ -1,4 +1,6 @@
-"""Known-answer tests of the overrange code check (scripts/stress_post.py)."""
+# ------------------------------------------------------------------------------
+# test_stress_post.py  overrange code check tests
+# ------------------------------------------------------------------------------
 import subprocess
 import sys
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""Known-answer tests of the T/H measurements (scripts/tha_post.py)."""
+# ------------------------------------------------------------------------------
+# test_tha_post.py  T/H measurement tests
+# ------------------------------------------------------------------------------
 import subprocess
 import sys
 from pathlib import Path
