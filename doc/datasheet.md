@@ -1,0 +1,161 @@
+# SALFA: 5-bit 2 GS/s flash ADC macro, IHP SG13G2
+
+## 1. Description
+
+SALFA is a 5-bit flash analog-to-digital converter hard macro for the receive
+equalizer of an optical-link chip. It converts a 400 mVppd differential input
+at 2 GS/s and delivers the code in Gray on CML outputs. It is built from
+npn13G2 current-mode logic on a 2.5 V supply in IHP SG13G2, with a 1.2 V
+supply for the trim inputs and the production test logic.
+
+The reference ladder is a buffered differential ladder. The T/H's output pair
+drives two coarse arrays of eight segments, and nine HBT emitter followers a
+side copy every fourth coarse tap onto a fine array of 32 segments. A fine
+tap is never more than two segments from a follower, so comparator kickback
+settles with the time constant of a few segments instead of the N^2 RC of a
+plain ladder ("Design of Power/Analog/Digital Systems through Mixed-Level
+Simulations", PhD thesis, University of Naples Federico II, 2011, section
+2.5.3). Thirty-one comparators, each a cascoded HBT preamplifier and a
+master-slave CML latch, compare the two fine arrays. An ECL encoder with
+three-input bubble correction and a Gray emitter-follower wired-OR ROM drives
+five output flip-flops. A 4-bit trim of the ladder current centres full scale.
+
+## 2. Block diagram
+
+The signal path and the test path are shown below.
+
+```
+VINP/N --> T/H (switched emitter follower) --> cascoded output pair
+                                                 | loads = coarse ladder tops LA, LB
+           buffered ladder: coarse A,B 8 x 2R at 2*IL
+                            9 npn followers a side at taps 0, 4, .., 32
+                            fine A,B 32 x R, IL in every segment
+                                                 | A1..A31, B31..B1
+           comparator x31: cascoded preamp, master-slave CML latch
+                                                 | T1..T31
+           encoder: one-hot gates (H0 = /T1), Gray ROM, re-level buffers,
+                    5 CML flip-flops --> DP/DN[4:0]
+                                     \--> capture: holding register, loaded
+                                          once a TCK period --> cml2cmos
+                                          --> test logic --> TDO
+CLKP/N --> clkbuf --> T/H clock, 62 latch clock pairs, output flip-flops
+VREF   --> bias --> IL = VREF/Rb (rsil), IT = VREF/Rt (rppd)
+           --> ladder_isrc (TRIM[3:0]) and every tail
+```
+
+## 3. Pin description
+
+The pins of the macro are listed in the following table. Analog levels are
+given at 2.5 V and 27 C.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VCC | supply | 2.5 V | analog supply |
+| VDDL | supply | 1.2 V | trim inputs, cml2cmos outputs, test logic |
+| GND | supply | 0 V | common ground |
+| VINP, VINN | input | common mode VCC-0.45 V | 400 mVppd differential full scale, 50 ohm source a side |
+| CLKP, CLKN | input | CML, 300-600 mVppd | sample clock; falling edge samples, rising edge latches |
+| VREF | input | 1.2 V, < 10 uA | reference from the host's bandgap |
+| TRIM[3:0] | input | 1.2 V CMOS, static | full-scale trim code, reset code 8 |
+| DP[4:0], DN[4:0] | output | CML, 0.3 V a side | Gray code, registered on CLK rising |
+| TEST_EN | input | 1.2 V CMOS | test mode; low in mission mode |
+| TCK | input | 1.2 V CMOS, at most 125 MHz | tester clock |
+| TRST_N | input | 1.2 V CMOS | test logic reset, active low |
+| TDUMP | input | 1.2 V CMOS | stops counting and starts the shift-out |
+| TDO | output | 1.2 V CMOS | counts and missing-code map |
+
+## 4. Operating conditions
+
+The macro is specified over the conditions in the following table. The
+corners of the results in section 5 combine them as stated there.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Analog supply VCC | 2.375 | 2.5 | 2.625 | V |
+| Logic supply VDDL | 1.14 | 1.2 | 1.26 | V |
+| Junction temperature | 0 | 27 | 85 | C |
+| Sample rate | | 2 | 3 (stretch) | GS/s |
+| Input, differential | -0.2 | | 0.2 | V |
+| Input, absolute maximum | -0.4 | | 0.4 | V |
+| Tester clock TCK | | | 125 | MHz |
+
+## 5. Results
+
+RESULTS_TABLE
+
+## 6. Typical performance curves
+
+SPECTRUM_FIGURE
+
+LINEARITY_FIGURE
+
+ENOB_FIGURE
+
+The buffered ladder as drawn in Magic from the kit's cells is shown below
+(`make layout`; the picture is doc/ladder_layout.png).
+
+![The buffered ladder as drawn](ladder_layout.png)
+
+## 7. Noise
+
+ngspice has no periodic noise analysis, so the converter's noise is an
+estimate. The noise bench (benches/noise.sp) holds the T/H in track with its
+bias lines, clock levels and ladder current from bench sources, runs .noise
+at comparator 16's preamplifier output from 1 MHz to 200 GHz, and refers the
+integrated output noise to the input through the path's low-frequency gain.
+
+NOISE_TABLE
+
+## 8. Timing
+
+The clock phases are as follows. While CLK is high the T/H tracks and the
+comparator masters hold. The falling edge of CLK samples the input, and the
+T/H holds while CLK is low with the masters transparent. The rising edge of
+CLK latches the comparators and clocks the output flip-flops. The T/H clock
+is one buffer later than the latch clocks, so the T/H returns to track after
+the latch edge.
+
+| Parameter | Value |
+|---|---|
+| Aperture delay, CLK pin falling edge to sampling instant | APERTURE |
+| Latency | the sample of falling edge n is on DP/DN after the rising edge 1.5 periods later |
+| Output code | Gray, Gray(k) = k xor (k >> 1), bit 0 the least significant |
+
+## 9. Test mode
+
+TEST_MODE
+
+## 10. Full-scale trim
+
+Full scale is 64·IL·R divided by the T/H's gain. IL is derived from VREF
+across a resistor of the ladder's own type, so sheet resistance cancels, and
+shares of IL follow the T/H's gain with temperature and supply. What is left
+(the reference, the op-amp offsets and the match of Rb to the ladder) is
+removed once by the trim. The trim inputs scale the ladder current as
+IL = IL0·(0.875 + n/60), so one step of TRIM moves full scale by 1.67 %
+(0.53 LSB), and the code is found at 27 C and 2.5 V and then kept over
+temperature and supply.
+
+The tester trims each part as follows:
+
+1. Power the part at 27 C, VCC = 2.5 V and VDDL = 1.2 V, with CLK at 2 GS/s
+   and TRIM at the reset code 8.
+2. Assert TRST_N low and then high, and raise TEST_EN.
+3. Ramp the differential input from -225 mV to +225 mV, so that every code
+   from 0 to 31 is crossed, with at least 256 TCK periods a code.
+4. Raise TDUMP and read the 32 counts and the missing-code map from TDO.
+5. Estimate full scale from the code density of codes 1 to 30, which lie
+   between the first and the last threshold: FS = (32/30)·S·T·(N1 + ... + N30),
+   where S is the ramp's slope, T the TCK period and Nk the count of code k.
+6. Step TRIM to the code that scales this full scale to 400 mV,
+   n = round(60·(0.875 + 8/60)·400 mV/FS - 52.5), within 0 to 15.
+7. Repeat steps 2 to 5 at that code and at its neighbour on the side of
+   400 mV, and keep the code whose full scale is nearest 400 mV.
+
+The trim leaves at most half a step, 0.27 LSB. Of the 0.5 LSB limit after
+trim, 0.1 LSB is left for the tester's own reading of full scale and the step
+error, and 0.13 LSB for drift over temperature and supply. The reading
+therefore needs the product S·T known within 0.1 % (0.03 LSB) over the
+ramp. With 256 conversions a code, one count is 0.004 LSB of full scale. The
+ramp's local linearity does not enter, because only the sum of the counts
+of codes 1 to 30 is used, but the ramp must be monotonic.
