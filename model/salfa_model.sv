@@ -34,7 +34,7 @@ module salfa_model (
   endfunction
 
   task automatic load_params;
-    string path, line, name;
+    string path, line, name, rest;
     real   value;
     int    fd, n, k, lineno;
 
@@ -49,11 +49,12 @@ module salfa_model (
       while ($fgets(line, fd)) begin
         lineno++;
         name = "";
-        n = $sscanf(line, "%s %f", name, value);
+        rest = "";
+        n = $sscanf(line, "%s %f %s", name, value, rest);
         if (n <= 0 || name.len() == 0 || name.substr(0, 0) == "#")
           continue;
-        if (n != 2)
-          $fatal(1, "salfa_model: %s:%0d: no value for %s", path, lineno, name);
+        if (n < 2 || (n == 3 && rest.substr(0, 0) != "#"))
+          $fatal(1, "salfa_model: %s:%0d: garbled line for %s", path, lineno, name);
         if ($sscanf(name, "th%d", k) == 1 && name == $sformatf("th%0d", k) && k >= 1 && k <= NCOMP)
           th[k] = value;
         else if (name == "gain")         gain         = value;

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_front.py  thresholds and T/H figures from the front-end run
+# ------------------------------------------------------------------------------
+"""Measurements of benches/model_front.sp for the model's parameter file.
+
+Reads, in the run folder:
+  model_params.txt  tstep, vstep, trise, tr0, tramp, tfall0, fclk, thold, tedge
+  model_out.txt     VINP-VINN (pins), the source EMF, LA-LB and the 31
+                    preamp outputs against time
+Figures:
+  thresholds     comparator k's threshold is the pin input at which its preamp
+                 output crosses zero, the mean of the up and the down ramp, so
+                 that a lag common to both drops out (hysteresis_mv is their
+                 largest difference)
+  gain, compression
+                 a cubic fit of LA-LB against the pin input over both ramps,
+                 H(x) = gain x (1 - compression (x / 200 mV)^2) + a0 + a2 x^2
+  bw_ghz         -3 dB track bandwidth from the 10 mV step (scripts/tha_post.py)
+  delay_ps       effective sampling instant after the CLK-pin falling edge
+                 (50 %): the d for which H(input at edge + d) less the held
+                 output is the same at two edges of opposite input slope, so
+                 that the hold pedestal drops out
+  aperture_ps    delay_ps less the one-pole time constant, because the model's
+                 pole delays what its hold switch takes by that much
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import salfa_meas as m  # noqa: E402
+import tha_post  # noqa: E402
+
+PARAMS = ("tstep", "vstep", "trise", "tr0", "tramp", "tfall0", "fclk", "thold", "tedge")
+N_COMP = 31
+HALF_FS = 0.2
+FIT_SPAN = 0.21              # fit of the static transfer over +-210 mV of the ramps
+COUNTED_EDGES = (1, 2)       # the first falling edge warms the clock path up
+DELAY_RANGE = (-100e-12, 300e-12)
+
+
+def trim_scale(code, reference):
+    """Ratio of ladder currents IL(code)/IL(reference), IL = IL0 (1 + (2n-15)/120)."""
+    return (1 + (2 * code - 15) / 120) / (1 + (2 * reference - 15) / 120)
+
+
+def crossing(t, x, y, t0, t1):
+    """x at the single zero crossing of y within [t0, t1]."""
+    sel = (t >= t0) & (t <= t1)
+    ts, xs, ys = t[sel], x[sel], y[sel]
+    idx = np.nonzero(np.sign(ys[:-1]) * np.sign(ys[1:]) < 0)[0]
+    if len(idx) != 1:
+        raise m.MeasureError(f"{len(idx)} zero crossings between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns, expected one")
+    i = idx[0]
+    w = ys[i] / (ys[i] - ys[i + 1])
+    return xs[i] + w * (xs[i + 1] - xs[i])
+
+
+def thresholds(t, vpin, preamps, tr0, tramp):
+    up = np.array([crossing(t, vpin, d, tr0, tr0 + tramp) for d in preamps])
+    down = np.array([crossing(t, vpin, d, tr0 + tramp, tr0 + 2 * tramp) for d in preamps])
+    return (up + down) / 2, float(np.max(np.abs(up - down)))
+
+
+def static_transfer(t, vpin, out, tr0, tramp):
+    """Cubic coefficients (a0..a3) of LA-LB against the pin input over both ramps."""
+    sel = (t >= tr0) & (t <= tr0 + 2 * tramp) & (np.abs(vpin) <= FIT_SPAN)
+    if np.count_nonzero(sel) < 20:
+        raise m.MeasureError("too few points on the ramps for the static transfer")
+    return np.polynomial.polynomial.polyfit(vpin[sel], out[sel], 3)
+
+
+def sampling_delay(t, vpin, out, coef, edges, thold):
+    """Effective sampling delay (s) after the edges, one of each input slope."""
+    if edges[-1] + thold > t[-1]:
+        raise m.MeasureError("the record ends before the last held sample")
+    held = np.interp(np.asarray(edges) + thold, t, out)
+    slopes = [np.interp(e + 5e-12, t, vpin) - np.interp(e - 5e-12, t, vpin) for e in edges]
+    if np.sign(slopes[0]) == np.sign(slopes[1]):
+        raise m.MeasureError("the input has the same slope at both counted edges")
+
+    def mismatch(d):
+        track = np.polynomial.polynomial.polyval(np.interp(np.asarray(edges) + d, t, vpin), coef)
+        return (track[0] - held[0]) - (track[1] - held[1])
+
+    lo, hi = DELAY_RANGE
+    if mismatch(lo) * mismatch(hi) > 0:
+        raise m.MeasureError("no sampling instant within -100 .. 300 ps of the edges")
+    return brentq(mismatch, lo, hi, xtol=1e-15)
+
+
+def measure(folder):
+    folder = Path(folder)
+    p = m.load_params(folder / "model_params.txt", PARAMS)
+    t, waves = m.load_waves(folder / "model_out.txt", 3 + N_COMP)
+    vpin, out, preamps = waves[0], waves[2], waves[3:]
+    th, hysteresis = thresholds(t, vpin, preamps, p["tr0"], p["tramp"])
+    coef = static_transfer(t, vpin, out, p["tr0"], p["tramp"])
+    gain = coef[1]
+    if gain <= 0.1:
+        raise m.MeasureError(f"static gain {gain:.3g}: no T/H output")
+    compression = -coef[3] * HALF_FS ** 2 / gain
+    _, bw = tha_post.step_response(t, out, p["tstep"], p["vstep"], p["trise"])
+    edges = [p["tfall0"] + p["tedge"] / 2 + n / p["fclk"] for n in COUNTED_EDGES]
+    delay = sampling_delay(t, vpin, out, coef, edges, p["thold"])
+    tau = 1 / (2 * np.pi * bw)
+    return {"thresholds": th, "hysteresis_mv": 1e3 * hysteresis, "gain": float(gain),
+            "compression": float(compression), "bw_ghz": bw / 1e9, "delay_ps": delay * 1e12,
+            "aperture_ps": (delay - tau) * 1e12}
