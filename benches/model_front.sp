@@ -3,10 +3,10 @@ SALFA model front end: thresholds and T/H figures for the model
 * model_front.sp  front-end thresholds and T/H figures, clock stopped
 * ------------------------------------------------------------------------------
 * scripts/model_bench.py runs this deck under the corner's header and reads
-* model_params.txt and model_out.txt (scripts/model_front.py).
+* front_params.txt and front_out.txt (scripts/model_front.py).
 .param vspan = 0.46
 .param tr0 = 215n
-.param tramp = 46n
+.param tramp = 92n
 .param tstep = {tr0 + 2*tramp + 3n}
 .param vstep = 0.01
 .param trise = 1p
@@ -15,9 +15,9 @@ SALFA model front end: thresholds and T/H figures for the model
 .param tfall0 = {tstep + 5n}
 .param thold = 200p
 .param fsin = {fclk/2}
-.param asin = 0.1
+.param vsine = 0.1
 .param tsin = {tfall0 + tedge/2 + 40p - 1/fsin}
-.param tstop = {tfall0 + 1/fclk + thold + 50p}
+.param tstop = {tfall0 + 2/fclk + thold + 50p}
 
 * ---- supplies, reference and trim (reset code 8)
 Vcc VCC 0 pwl(0 0 10n {vdd})
@@ -32,13 +32,13 @@ Rt0 TRIM0 0 200
 
 * ---- input, CM VCC-0.45 V, 50 ohm a side
 * The source is the sum of three parts: one ramp up and one down through
-* every threshold (10 mV/ns), a 10 mV step at mid-scale for the track
+* every threshold (5 mV/ns), a 10 mV step at mid-scale for the track
 * bandwidth, and a 1 GHz sine that crosses zero 40 ps after each falling edge.
 Vcm VCM 0 pwl(0 0 10n {vdd-0.45})
 Vramp NR VCM pwl(0 0 {tr0-10n} 0 {tr0-5n} {-vspan/4} {tr0} {-vspan/4}
 + {tr0+tramp} {vspan/4} {tr0+2*tramp} {-vspan/4} {tr0+2*tramp+2n} 0)
 Vstp NS NR pulse(0 {vstep/2} {tstep} {trise} {trise} 3n 1)
-Vsin NP1 NS sin(0 {asin/2} {fsin} {tsin} 0 0)
+Vsin NP1 NS sin(0 {vsine/2} {fsin} {tsin} 0 0)
 Edn NN1 VCM VCM NP1 1
 Rip NP1 VINP 50
 Rin NN1 VINN 50
@@ -55,11 +55,14 @@ Rckn CKNS CLKN 50
 Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
 Rpu PU 0 1k
 * 1 ps for 0.1 ns after the step (benches/tha.sp: left to the truncation
-* error, the solver stepped up to 23 ps through the response)
-Vtstep TSTEPB 0 pulse(0 1m {tstep} 0.4p 0.4p 0.2p 1p 100)
+* error, the solver stepped up to 23 ps through the response). Every corner
+* of a pulse is a breakpoint, and each costs about three time points: this
+* one has no flat parts, one corner a picosecond.
+Vtstep TSTEPB 0 pulse(0 1m {tstep} 1p 1p 0 2p 50)
 Rtstep TSTEPB 0 1k
-* 10 ps from the sine's start to the end, off the clock's 5 ps grid
-Vtick TICK 0 pulse(0 1m {tsin+2.5p} 4p 4p 2p 10p 200)
+* a breakpoint at the sine's start, which sets none itself (benches/adc.sp);
+* the clocked end is left to the truncation error and the clock's corners
+Vtick TICK 0 pulse(0 1m {tsin} 10p 10p 0 1)
 Rtick TICK 0 1k
 
 * ---- front end: bias, ladder current, clock buffer, T/H, ladder, comparators
@@ -188,7 +191,7 @@ CT31N T31N 0 15f
 .csparam c_tstop = {tstop}
 .control
 * the run's parameters, written before any analysis (no scale vector)
-wrdata model_params.txt c_tstep c_vstep c_trise c_tr0 c_tramp c_tfall0 c_fclk c_thold c_tedge
+wrdata front_params.txt c_tstep c_vstep c_trise c_tr0 c_tramp c_tfall0 c_fclk c_thold c_tedge
 tran 10p $&c_tstop 0 1n uic
 let vpin = v(VINP) - v(VINN)
 let vsrc = v(NP1) - v(NN1)
@@ -224,6 +227,6 @@ let d28 = v(xc28.pp) - v(xc28.pn)
 let d29 = v(xc29.pp) - v(xc29.pn)
 let d30 = v(xc30.pp) - v(xc30.pn)
 let d31 = v(xc31.pp) - v(xc31.pn)
-wrdata model_out.txt vpin vsrc dout d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
+wrdata front_out.txt vpin vsrc dout d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 .endc
 .end

@@ -5,8 +5,8 @@
 """Measurements of benches/model_front.sp for the model's parameter file.
 
 Reads, in the run folder:
-  model_params.txt  tstep, vstep, trise, tr0, tramp, tfall0, fclk, thold, tedge
-  model_out.txt     VINP-VINN (pins), the source EMF, LA-LB and the 31
+  front_params.txt  tstep, vstep, trise, tr0, tramp, tfall0, fclk, thold, tedge
+  front_out.txt     VINP-VINN (pins), the source EMF, LA-LB and the 31
                     preamp outputs against time
 Figures:
   thresholds     comparator k's threshold is the pin input at which its preamp
@@ -20,9 +20,11 @@ Figures:
   delay_ps       effective sampling instant after the CLK-pin falling edge
                  (50 %): the d for which H(input at edge + d) less the held
                  output is the same at two edges of opposite input slope, so
-                 that the hold pedestal drops out
-  aperture_ps    delay_ps less the one-pole time constant, because the model's
-                 pole delays what its hold switch takes by that much
+                 that the hold pedestal drops out (the input is the 1 GHz
+                 sine, fclk / 2, fitted to the pins)
+  aperture_ps    delay_ps plus the one-pole time constant: the model's capacitor
+                 follows the input tau late, so its switch must open tau after
+                 the effective sampling instant
 """
 import sys
 from pathlib import Path
@@ -48,15 +50,20 @@ def trim_scale(code, reference):
 
 
 def crossing(t, x, y, t0, t1):
-    """x at the single zero crossing of y within [t0, t1]."""
+    """x at the single zero crossing of y within [t0, t1], by cubic inverse
+    interpolation through the two points on each side of it."""
     sel = (t >= t0) & (t <= t1)
-    ts, xs, ys = t[sel], x[sel], y[sel]
+    xs, ys = x[sel], y[sel]
     idx = np.nonzero(np.sign(ys[:-1]) * np.sign(ys[1:]) < 0)[0]
     if len(idx) != 1:
         raise m.MeasureError(f"{len(idx)} zero crossings between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns, expected one")
     i = idx[0]
+    near = slice(max(i - 1, 0), min(i + 3, len(ys)))
+    yn, xn = ys[near], xs[near]
+    if len(yn) == 4 and np.all(np.diff(yn) * (ys[i + 1] - ys[i]) > 0):
+        return float(np.polynomial.polynomial.polyval(0.0, np.polynomial.polynomial.polyfit(yn, xn, 3)))
     w = ys[i] / (ys[i] - ys[i + 1])
-    return xs[i] + w * (xs[i + 1] - xs[i])
+    return float(xs[i] + w * (xs[i + 1] - xs[i]))
 
 
 def thresholds(t, vpin, preamps, tr0, tramp):
@@ -73,17 +80,29 @@ def static_transfer(t, vpin, out, tr0, tramp):
     return np.polynomial.polynomial.polyfit(vpin[sel], out[sel], 3)
 
 
-def sampling_delay(t, vpin, out, coef, edges, thold):
-    """Effective sampling delay (s) after the edges, one of each input slope."""
+def sampling_delay(t, vpin, out, coef, edges, thold, fsin):
+    """Effective sampling delay (s) after the edges, one of each input slope.
+    The input is a sine of known frequency fitted to the pins' waveform, so
+    that no interpolation between time points enters the delay."""
     if edges[-1] + thold > t[-1]:
         raise m.MeasureError("the record ends before the last held sample")
     held = np.interp(np.asarray(edges) + thold, t, out)
-    slopes = [np.interp(e + 5e-12, t, vpin) - np.interp(e - 5e-12, t, vpin) for e in edges]
+    fit = (t >= edges[0] - 0.5 / fsin) & (t <= edges[-1] + thold)
+    if np.count_nonzero(fit) < 8:
+        raise m.MeasureError("too few points of the input around the counted edges")
+    w = 2 * np.pi * fsin
+    basis = np.column_stack([np.sin(w * t[fit]), np.cos(w * t[fit]), np.ones(np.count_nonzero(fit))])
+    (a_s, a_c, a_0), *_ = np.linalg.lstsq(basis, vpin[fit], rcond=None)
+
+    def vin(x):
+        return a_s * np.sin(w * x) + a_c * np.cos(w * x) + a_0
+
+    slopes = [vin(e + 5e-12) - vin(e - 5e-12) for e in edges]
     if np.sign(slopes[0]) == np.sign(slopes[1]):
         raise m.MeasureError("the input has the same slope at both counted edges")
 
     def mismatch(d):
-        track = np.polynomial.polynomial.polyval(np.interp(np.asarray(edges) + d, t, vpin), coef)
+        track = np.polynomial.polynomial.polyval(vin(np.asarray(edges) + d), coef)
         return (track[0] - held[0]) - (track[1] - held[1])
 
     lo, hi = DELAY_RANGE
@@ -94,8 +113,8 @@ def sampling_delay(t, vpin, out, coef, edges, thold):
 
 def measure(folder):
     folder = Path(folder)
-    p = m.load_params(folder / "model_params.txt", PARAMS)
-    t, waves = m.load_waves(folder / "model_out.txt", 3 + N_COMP)
+    p = m.load_params(folder / "front_params.txt", PARAMS)
+    t, waves = m.load_waves(folder / "front_out.txt", 3 + N_COMP)
     vpin, out, preamps = waves[0], waves[2], waves[3:]
     th, hysteresis = thresholds(t, vpin, preamps, p["tr0"], p["tramp"])
     coef = static_transfer(t, vpin, out, p["tr0"], p["tramp"])
@@ -105,8 +124,8 @@ def measure(folder):
     compression = -coef[3] * HALF_FS ** 2 / gain
     _, bw = tha_post.step_response(t, out, p["tstep"], p["vstep"], p["trise"])
     edges = [p["tfall0"] + p["tedge"] / 2 + n / p["fclk"] for n in COUNTED_EDGES]
-    delay = sampling_delay(t, vpin, out, coef, edges, p["thold"])
+    delay = sampling_delay(t, vpin, out, coef, edges, p["thold"], p["fclk"] / 2)
     tau = 1 / (2 * np.pi * bw)
     return {"thresholds": th, "hysteresis_mv": 1e3 * hysteresis, "gain": float(gain),
             "compression": float(compression), "bw_ghz": bw / 1e9, "delay_ps": delay * 1e12,
-            "aperture_ps": (delay - tau) * 1e12}
+            "aperture_ps": (delay + tau) * 1e12}

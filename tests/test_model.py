@@ -127,3 +127,16 @@ def test_tester_conditions():
     assert mb.at_tester({"SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_LOGIC": "1.2"})
     assert not mb.at_tester({"SIGNOFF_TEMP": "0", "SIGNOFF_VDD": "2.375", "SIGNOFF_VDD_LOGIC": "1.14"})
     assert not mb.at_tester({})
+
+
+def test_aperture_and_pole_together(tmp_path):
+    # scripts/model_front.py gives aperture_ps = effective delay + tau: with
+    # that aperture the model samples at the effective delay (here 2 ps
+    # after the zero crossing); with delay - tau it would sample 2 tau early
+    bw = 18.0
+    tau_ps = 1e3 / (2 * np.pi * bw)
+    gain = 1 / np.hypot(1, FIN / (bw * 1e9))
+    codes = convert(tmp_path, f"bw_ghz {bw}\naperture_ps {39.93 + 2 + tau_ps}\n", tap_ps=39.93)
+    assert np.array_equal(codes, sine_codes(gain, delay=-2e-12))
+    early = convert(tmp_path, f"bw_ghz {bw}\naperture_ps {39.93 + 2 - tau_ps}\n", tap_ps=39.93)
+    assert np.count_nonzero(early != sine_codes(gain, delay=-2e-12)) > 20

@@ -2,7 +2,9 @@
 
 The waveforms are written from known figures: thresholds with offsets, a
 static transfer with gain and compression, a one-pole step response, and a
-held output at a known sampling delay with a pedestal.
+held output at a known sampling delay with a pedestal. The ramps are
+sampled every 1 ns (9.2 mV at 9.2 mV/ns), as coarse as the deck's, through
+preamps that saturate like tanh.
 """
 import sys
 from pathlib import Path
@@ -32,7 +34,7 @@ def transfer(x):
 def write_case(folder, delay=40e-12, th=TH, drop=None):
     tau = 1 / (2 * np.pi * BW)
     edges = P["tfall0"] + P["tedge"] / 2 + np.arange(4) / P["fclk"]
-    t = np.unique(np.concatenate([np.arange(0, 127e-9, 20e-12),
+    t = np.unique(np.concatenate([np.arange(0, 127e-9, 1e-9),
                                   P["tstep"] + np.arange(-1e-9, 3e-9, 1e-12),
                                   np.arange(edges[0] - 1e-9, edges[-1] + 0.3e-9, 1e-12)]))
     span = 0.23
@@ -48,13 +50,13 @@ def write_case(folder, delay=40e-12, th=TH, drop=None):
     for e in edges:
         hold = (t >= e) & (t < e + 250e-12)
         out[hold] = transfer(np.interp(e + delay, t, vpin)) + PEDESTAL
-    preamps = [10 * (vpin - k - HYST * np.sign(slope)) for k in th]
+    preamps = [0.34 * np.tanh(13 * (vpin - k - HYST * np.sign(slope)) / 0.34) for k in th]
     cols = [vpin, vpin, out] + preamps
     if drop is not None:
         cols = cols[:drop]
     data = np.column_stack(sum([[t, c] for c in cols], []))
-    np.savetxt(folder / "model_out.txt", data, fmt="%.12g")
-    np.savetxt(folder / "model_params.txt",
+    np.savetxt(folder / "front_out.txt", data, fmt="%.12g")
+    np.savetxt(folder / "front_params.txt",
                np.column_stack(sum([[[0.0], [P[k]]] for k in mf.PARAMS], [])), fmt="%.12g")
 
 
@@ -66,7 +68,7 @@ def result(tmp_path_factory):
 
 
 def test_thresholds(result):
-    assert result["thresholds"] == pytest.approx(TH, abs=2e-6)
+    assert result["thresholds"] == pytest.approx(TH, abs=2e-5)
     assert result["hysteresis_mv"] == pytest.approx(2e3 * HYST, rel=0.02)
 
 
@@ -84,7 +86,7 @@ def test_sampling_delay_and_aperture(tmp_path, delay):
     write_case(tmp_path, delay=delay)
     r = mf.measure(tmp_path)
     assert r["delay_ps"] == pytest.approx(delay * 1e12, abs=0.5)
-    assert r["aperture_ps"] == pytest.approx(delay * 1e12 - 1e12 / (2 * np.pi * BW), abs=0.6)
+    assert r["aperture_ps"] == pytest.approx(delay * 1e12 + 1e12 / (2 * np.pi * BW), abs=0.6)
 
 
 def test_trim_scale():

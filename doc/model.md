@@ -75,8 +75,8 @@ that a lag common to both directions, and a linear drift of the bias,
 shift every threshold alike and drop out of INL and DNL. The sampling delay
 is read at the last two falling edges, where the sine crosses zero with
 opposite slopes: the delay d makes H(vin at edge + d) less the held output
-equal at both edges, which removes the hold pedestal. The model's pole
-delays a ramp by tau, so aperture_ps is that delay less tau. Droop is not
+equal at both edges, which removes the hold pedestal. The model's
+capacitor follows a ramp tau late, so aperture_ps is that delay plus tau. Droop is not
 measured, and the model runs with droop_per_ns = 0.
 
 At the tester's conditions (27 C, 2.5 V, which the typical corner is) the
