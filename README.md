@@ -67,7 +67,10 @@ found at 27 C and 2.5 V, then kept) before it converts.
 | vce_max (<= 1.5 V at 2.625 V) | **1.438** | **1.453** | **1.366** | stress | met |
 | bias_pm (>= 45 deg) | **59.7** | **64.2** | **54.7** | loop | met |
 | startup (<= 1000 ns) | **189** | **201** | **202** | startup | met |
-| inl, dnl, missing_codes, enob_model_tt | | | | model | not built yet |
+| inl (<= 0.6 LSB, 8 samples) | **0.14-0.39** | **0.19-0.38** | **0.24-0.50** | model | met (`signoff sim`, not yet in a whole run) |
+| dnl (<= 0.8 LSB, 8 samples) | **0.19-0.34** | **0.18-0.30** | **0.22-0.42** | model | met (`signoff sim`, not yet in a whole run) |
+| missing_codes (0, 8 samples) | **0** | **0** | **0** | model | met (`signoff sim`, not yet in a whole run) |
+| enob_model_tt (stretch; goal within 0.3 bit of enob_tt) | 4.75 (0.04 bit from 4.71) | | | model | stretch, goal met |
 | logic and flow rows | | | | rtl, flow | not built yet |
 
 The project's own rows are listed in signoff/salfa.toml.
@@ -148,4 +151,5 @@ the pending list, `signoff/pending`, which CI prints.
 | scripts/ | measurements (numpy, scipy), netlist generators, the trim search |
 | tests/ | known-answer tests of every measurement (pytest) |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | interfaces, review table (design_review.rst), design failures |
+| model/ | the real-number SystemVerilog model and its testbench (doc/model.md) |
+| doc/ | interfaces, review table (design_review.rst), design failures, the model |

@@ -61,19 +61,19 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The deck contains the front end on
 transistors (bias, ladder_isrc, clkbuf, tha, the drawn ladder and all 31
 comparators, each output loaded with 15 fF) and no encoder. The macro's
 operating point does not converge, so the run is a transient from 0 V with
-the clock stopped high (the T/H tracks). Its parts, after a 300 ns power-up,
-are listed in the following table.
+the clock stopped high (the T/H tracks). Its parts follow a 215 ns
+power-up in the order of the following table.
 
 | Part | Input | Figures (scripts/model_front.py) |
 |---|---|---|
-| step | 10 mV at mid-scale, 1 ps rise | bw_ghz (-3 dB, as scripts/tha_post.py) |
 | ramps | -230 to +230 mV and back, 5 mV/ns each way | th1 .. th31 (preamp zero crossings, mean of both ramps), gain and compression (cubic fit of LA-LB) |
-| clocked end | 1 GHz sine of 100 mV peak, four CLK falling edges | sampling delay, aperture_ps |
+| step | 10 mV at mid-scale, 1 ps rise | bw_ghz (-3 dB, as scripts/tha_post.py) |
+| clocked end | 1 GHz sine of 100 mV peak, three CLK falling edges | sampling delay, aperture_ps |
 
 Each threshold is the mean of its crossings on the up and the down ramp, so
 that a lag common to both directions, and a linear drift of the bias,
 shift every threshold alike and drop out of INL and DNL. The sampling delay
-is read at the last two falling edges, where the sine crosses zero with
+is read at the second and third falling edges, where the sine crosses zero with
 opposite slopes: the delay d makes H(vin at edge + d) less the held output
 equal at both edges, which removes the hold pedestal. The model's
 capacitor follows a ramp tau late, so aperture_ps is that delay plus tau. Droop is not
@@ -107,3 +107,34 @@ converter shows them. The definitions are given in the following table.
 
 Two swapped thresholds give exactly one missing code, a DNL of 1 LSB and an
 INL of 1 LSB.
+
+## 5. Results
+
+The figures below come from `signoff sim signoff/salfa.toml model -j 3`,
+which ran the bench at every corner with its 8 mismatch samples and once
+at typical without mismatch. The front end is schematic, the ladder its
+extraction (capacitance only). Each cell gives the range over the samples.
+
+| Figure | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| inl_lsb | <= 0.6 | 0.14 - 0.39 | 0.19 - 0.38 | 0.24 - 0.50 |
+| dnl_lsb | <= 0.8 | 0.19 - 0.34 | 0.18 - 0.30 | 0.22 - 0.42 |
+| missing_codes | 0 | 0 | 0 | 0 |
+| enob (bit) | | 4.77 - 5.07 | 4.66 - 4.82 | 4.52 - 4.84 |
+| gain | | 0.955 - 0.974 | 0.955 - 0.976 | 0.927 - 0.945 |
+| compression | | 1.22 - 1.27 % | 1.32 - 1.67 % | 0.96 - 1.01 % |
+| bw_ghz | | 17.7 - 18.3 | 12.6 - 13.0 | 20.8 - 21.3 |
+| aperture_ps | | 48.9 - 52.0 | 56.0 - 59.6 | 43.5 - 46.3 |
+| hysteresis_mv | | 3.6 - 3.9 | 10.2 - 13.3 | 2.8 - 3.1 |
+
+At typical without mismatch the model gives enob 4.75 at trim code 5,
+0.04 bit above the transistors' enob_tt of 4.71, with inl 0.11 LSB and dnl
+0.03 LSB. Its effective sampling delay of 41.0 ps agrees with the tha
+bench's aperture delay of 39.9 ps. The ramps read the thresholds up to
+13 mV apart at slow_cold (3.9 mV at typical), so that corner's thresholds
+rest on the cancellation between the two directions.
+
+One run takes 3.9 CPU-minutes (the 25 runs took 5831 s of user time).
+That is over the budget of 3 CPU-minutes a run. The power-up's forced
+0.25 ns steps through its first 100 ns make 1818 of the run's 2494 time
+points at typical.
