@@ -11,6 +11,8 @@
 #                then the Python tests
 # make crossed   each block's shortest bench at the crossed corners, outside
 #                CI: doc/crossed_corners.md (generated)
+# make model-plots  the model bench at typical, then the datasheet's INL, DNL
+#                and ENOB-against-frequency plots from it (doc/model_*.png)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -19,7 +21,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: setup netlists check-generated layout run test pytest signoff crossed
+.PHONY: setup netlists check-generated layout run test pytest signoff crossed model-plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -58,3 +60,7 @@ test: setup check-generated signoff pytest
 
 crossed: setup
 	$(PYTHON) scripts/crossed_corners.py -j 1
+
+model-plots: setup layout
+	$(SIGNOFF) sim signoff/salfa.toml model --corner typ --samples 0
+	$(PYTHON) scripts/plot_model.py build/signoff/salfa.sim.model/spec/model/typ doc "model bench, typ"

@@ -6,7 +6,6 @@
 module salfa_model_tb;
 
   localparam real PERIOD_PS = 500.0;
-  localparam real FIN_REL   = 31.0 / 64.0;
   localparam real AMP       = 0.17825;
   localparam int  NWARM     = 6;
   localparam int  NSAMP     = 64;
@@ -29,6 +28,8 @@ module salfa_model_tb;
 
   real    tap_ps;
   real    t_first;
+  real    fin_rel;
+  int     signal_bin;
   string  codes_path;
   integer fd;
 
@@ -37,6 +38,9 @@ module salfa_model_tb;
       $fatal(1, "salfa_model_tb: +tap_ps= is required");
     if (!$value$plusargs("codes=%s", codes_path))
       $fatal(1, "salfa_model_tb: +codes= is required");
+    if (!$value$plusargs("signal_bin=%d", signal_bin))
+      signal_bin = 31;
+    fin_rel = signal_bin / 64.0;
     fd = $fopen(codes_path, "w");
     if (fd == 0)
       $fatal(1, "salfa_model_tb: cannot write %s", codes_path);
@@ -48,7 +52,7 @@ module salfa_model_tb;
   initial begin
     #1;
     forever begin
-      vin = AMP * $sin(2.0 * PI * FIN_REL / PERIOD_PS * ($realtime + STEP_PS / 2 - t_first - tap_ps));
+      vin = AMP * $sin(2.0 * PI * fin_rel / PERIOD_PS * ($realtime + STEP_PS / 2 - t_first - tap_ps));
       #(STEP_PS);
     end
   end

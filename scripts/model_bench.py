@@ -73,14 +73,15 @@ def write_params(path, figures, thresholds):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_model(params, codes_file):
+def run_model(params, codes_file, signal_bin=SIGNAL_BIN):
     """Compile and run the model's testbench; return the 64 output codes."""
     build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", str(MODEL), str(TESTBENCH)],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise m.MeasureError(f"iverilog failed: {build.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", "model.vvp", f"+salfa_params={params}", f"+codes={codes_file}",
-                          f"+tap_ps={TAP_ADC_PS}"], capture_output=True, text=True)
+                          f"+tap_ps={TAP_ADC_PS}", f"+signal_bin={signal_bin}"],
+                         capture_output=True, text=True)
     Path("model_sim.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr.upper():
         raise m.MeasureError("the model's simulation failed (see model_sim.log)")
