@@ -350,6 +350,25 @@ found by hand analysis of the levels before simulation.
   Fix: they follow the deck's defaults, as signoff writes a deck bench; a
   test reads the value ngspice uses.
 
+## Model and its bench
+
+- **The model bench's sine source came out empty** (model bench, typ).
+  Cause: the deck named a parameter `asin`, which ngspice reads as the
+  arcsine function. Fix: the parameter is named `vsine`.
+- **Most of a model run went into forced steps** (model bench, typ, 8.5
+  CPU-minutes). Cause: the breakpoint pulse with four corners a period gave
+  7014 time points in 0.5 ns. Fix: a triangular pulse over 100 ps; a run now
+  takes 3.9 CPU-minutes, of which the power-up's forced 0.25 ns steps are
+  1818 of 2494 time points.
+- **The model sampled 2·tau early** (model bench, typ: ENOB 4.80 instead of
+  4.75). Cause: the aperture delay took the pole's time constant off the
+  measured sampling delay instead of adding it, while the model's pole
+  delays the input by tau itself. Fix: aperture_ps is the measured delay
+  plus tau, and a test ties the measurement to the model.
+- **The deck's stop time missed the last counted clock edge, and the deck
+  and the model wrote the same parameter file** (model bench, typ). Fix: the
+  stop time follows the last edge, and the files have their own names.
+
 ## Rows not met, with their attempts
 
 Each row below is listed in signoff/pending with its best figure. The
