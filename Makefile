@@ -1,7 +1,7 @@
 # SALFA: 5-bit 2 GS/s flash ADC macro, IHP SG13G2.
 # make setup     Python packages the scripts import (the EDA tools and the kit
 #                are the machine's: ngspice, signoff, $PDK_ROOT/ihp-sg13g2)
-# make netlists  regenerate the generated netlists (ladder, encoder and cml2cmos, Vce probe)
+# make netlists  regenerate the generated netlists (ladder, encoder and cml2cmos, capture bench, Vce probe)
 # make check-generated  fail if a committed generated file is stale
 # make layout    the drawn ladder: build/ladder.gds and build/ladder.png
 # make run       the whole converter at typical: ENOB, code errors, power and
@@ -27,10 +27,11 @@ setup:
 netlists:
 	$(PYTHON) scripts/gen_ladder.py
 	$(PYTHON) scripts/gen_encoder.py
+	$(PYTHON) scripts/gen_capture_bench.py
 	$(PYTHON) scripts/gen_vce_probe.py
 
 check-generated: netlists
-	git diff --exit-code -- cells/ladder.spice layout/ladder_sizes.tcl cells/encoder.spice cells/cml2cmos.spice benches/encoder.sp benches/vce_probe.inc
+	git diff --exit-code -- cells/ladder.spice layout/ladder_sizes.tcl cells/encoder.spice cells/cml2cmos.spice benches/encoder.sp benches/capture.sp benches/vce_probe.inc
 
 layout: build/ladder.gds build/ladder.png
 

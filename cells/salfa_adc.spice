@@ -1,13 +1,12 @@
-* SALFA top level: 5-bit 2 GS/s flash ADC macro (IHP SG13G2, npn13G2 CML, 2.5 V).
+* ------------------------------------------------------------------------------
+* salfa_adc.spice  SALFA top level, 5-bit 2 GS/s flash ADC
+* ------------------------------------------------------------------------------
 * Not a listed cell: benches include it with .include $ROOT/cells/salfa_adc.spice.
-* Blocks and their contract: doc/interfaces.md.
-*
-* Ports (architecture plan, Ports table). The test-mode ports TEST_EN, TCK,
 * TRST_N, TDUMP and TDO belong to the test logic, which is not built yet
-* (signoff/pending): the cml2cmos outputs Q0..Q4 end here on the estimated
-* input load of that logic.
+* (signoff/pending): Q0..Q4 and QV end here on the estimated input load of
+* that logic.
 .subckt salfa_adc VCC VDDL GND VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
-+ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4
++ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 TEST_EN TCK Q0 Q1 Q2 Q3 Q4 QV
 * ---- bias and ladder current
 XBIAS VCC GND VREF VBN VBNH VCAS ILREF bias
 XISRC VCC VDDL GND ILREF TRIM0 TRIM1 TRIM2 TRIM3 CBA CBB A0 B0 A32 B32 ladder_isrc
@@ -52,14 +51,18 @@ XC28 VCC GND A28 B4 CKBP CKBN T28P T28N VBN VCAS comparator
 XC29 VCC GND A29 B3 CKBP CKBN T29P T29N VBN VCAS comparator
 XC30 VCC GND A30 B2 CKBP CKBN T30P T30N VBN VCAS comparator
 XC31 VCC GND A31 B1 CKBP CKBN T31P T31N VBN VCAS comparator
-* ---- encoder and CML-to-CMOS converters
+* ---- encoder
 XENC VCC GND
 + T1P T1N T2P T2N T3P T3N T4P T4N T5P T5N T6P T6N T7P T7N T8P T8N
 + T9P T9N T10P T10N T11P T11N T12P T12N T13P T13N T14P T14N T15P T15N T16P T16N
 + T17P T17N T18P T18N T19P T19N T20P T20N T21P T21N T22P T22N T23P T23N T24P T24N
 + T25P T25N T26P T26N T27P T27N T28P T28N T29P T29N T30P T30N T31P T31N
 + CKFP CKFN DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 VBN encoder
-XC2C VCC VDDL GND DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 Q0 Q1 Q2 Q3 Q4 VBN cml2cmos
+* ---- test path: capture and CML-to-CMOS converters, off while TEST_EN is low
+XCAP VCC VDDL GND TEST_EN TCK CKFP CKFN DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4
++ HP0 HN0 HP1 HN1 HP2 HN2 HP3 HN3 HP4 HN4 HVP HVN VBN capture
+XC2C VCC VDDL GND TEST_EN HP0 HN0 HP1 HN1 HP2 HN2 HP3 HN3 HP4 HN4 HVP HVN
++ Q0 Q1 Q2 Q3 Q4 QV VBN cml2cmos
 * ---- estimated wire loads (kit cparasitic) on the long nets
 * latch clock lines: 16 comparators each, about 0.5 mm
 XWCKAP CKAP GND cparasitic c=60f
@@ -137,10 +140,24 @@ XWT30P T30P GND cparasitic c=20f
 XWT30N T30N GND cparasitic c=20f
 XWT31P T31P GND cparasitic c=20f
 XWT31N T31N GND cparasitic c=20f
+* holding register to cml2cmos
+XWHP0 HP0 GND cparasitic c=20f
+XWHN0 HN0 GND cparasitic c=20f
+XWHP1 HP1 GND cparasitic c=20f
+XWHN1 HN1 GND cparasitic c=20f
+XWHP2 HP2 GND cparasitic c=20f
+XWHN2 HN2 GND cparasitic c=20f
+XWHP3 HP3 GND cparasitic c=20f
+XWHN3 HN3 GND cparasitic c=20f
+XWHP4 HP4 GND cparasitic c=20f
+XWHN4 HN4 GND cparasitic c=20f
+XWHVP HVP GND cparasitic c=20f
+XWHVN HVN GND cparasitic c=20f
 * cml2cmos outputs: input of the test logic (one flip-flop D pin and wire)
 XWQ0 Q0 GND cparasitic c=15f
 XWQ1 Q1 GND cparasitic c=15f
 XWQ2 Q2 GND cparasitic c=15f
 XWQ3 Q3 GND cparasitic c=15f
 XWQ4 Q4 GND cparasitic c=15f
+XWQV QV GND cparasitic c=15f
 .ends salfa_adc

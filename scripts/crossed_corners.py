@@ -42,7 +42,8 @@ BENCHES = [
     ("tha, clkbuf", "tha"),
     ("ladder", "kickback"),
     ("comparator", "comparator_tran"),
-    ("encoder, cml2cmos", "encoder"),
+    ("encoder", "encoder"),
+    ("capture, cml2cmos", "capture"),
 ]
 
 

@@ -80,9 +80,25 @@ def test_encoder_ports_follow_interfaces():
 
 def test_cml2cmos_ports_follow_interfaces():
     ports, _ = parse(g.cml2cmos())
-    want = ["VCC", "VDDL", "GND"] + [f"D{p}{b}" for b in range(5) for p in "PN"] \
-        + [f"Q{b}" for b in range(5)] + ["VBN"]
+    want = ["VCC", "VDDL", "GND", "TEST_EN"] + [f"H{p}{b}" for b in range(5) for p in "PN"] \
+        + ["HVP", "HVN"] + [f"Q{b}" for b in range(5)] + ["QV", "VBN"]
     assert ports == want
+
+
+def test_cml2cmos_off_with_test_en_low():
+    """Every tail on the switched line, every divider behind a switch whose gate
+    is the level shifter's output, and every O node clamped by ENB."""
+    _, inst = parse(g.cml2cmos())
+    tails = [n for n, (nodes, model, _) in inst.items() if n.endswith("T") and model == "sg13_lv_nmos"]
+    assert len(tails) == 6 and all(inst[n][0][1] == "VBS" for n in tails)
+    tops = [n for n in inst if n.startswith("XRD") and n.endswith("A")]
+    assert len(tops) == 12
+    for n in tops:
+        top = inst[n][0][0]
+        switch = [m for m, (nodes, model, _) in inst.items() if model == "sg13_hv_pmos" and nodes[0] == top]
+        assert len(switch) == 1 and inst[switch[0]][0][1] == "ENHB"
+    clamps = [n for n in inst if n.endswith("OC")]
+    assert len(clamps) == 6 and all(inst[n][0][1] == "ENB" and inst[n][0][2] == "GND" for n in clamps)
 
 
 def test_rom_wiring_matches_gray():

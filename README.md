@@ -24,8 +24,10 @@ VINP/N --50R--> tha: switched-emitter-follower T/H --> cascoded output pair
           encoder: 32 one-hot gates (H0 = /T1, 3-input bubble correction)
                    -> Gray emitter-follower wired-OR ROM -> re-level buffers
                    -> 5 CML flip-flops --> DP/DN[4:0] (host)
-                                       \-> cml2cmos x5 --> (capture and test logic: not built yet)
-CLKP/N --> clkbuf --> T/H clock (one stage later), 62 latch clock pairs, 5 flip-flops
+                                       \-> capture: TCK synchronised on CLK, 6-bit CML holding
+                                           register (word and valid) --> cml2cmos x6 --> Q[4:0], QV
+                                           (test logic: not built yet); off while TEST_EN is low
+CLKP/N --> clkbuf --> T/H clock (one stage later), 62 latch clock pairs, 5 flip-flops, capture
 VREF   --> bias: op-amp loops, IL from VREF/Rb (rsil) less a supply and a
            temperature share that track the T/H gain, IT = VREF/Rt (rppd)
            --> ladder_isrc (TRIM[3:0], IL = IL0 (1 + (2n-15)/120)) and every tail

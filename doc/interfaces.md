@@ -68,9 +68,49 @@ where it matters. Vbe of one npn13G2 (Nx=1) from a DC sweep run with
 .subckt encoder VCC GND T1P T1N ... T31P T31N CKP CKN DP0 DN0 ... DP4 DN4 VBN
 *   T at L1; DP/DN Gray code at L1, bit 0 the least significant,
 *   registered on CK rising.
-.subckt cml2cmos VCC VDDL GND DP0 DN0 ... DP4 DN4 Q0 Q1 Q2 Q3 Q4 VBN
-*   Q at 1.2 V CMOS on VDDL, Q = 1 when DP > DN.
+.subckt capture VCC VDDL GND TEST_EN TCK CKP CKN DP0 DN0 ... DP4 DN4
++ HP0 HN0 ... HP4 HN4 HVP HVN VBN
+*   TEST_EN, TCK: 1.2 V CMOS. CKP/CKN: CKF of clkbuf (L2), one pair of bases.
+*   DP/DN: the encoder's outputs (L1). HP/HN, HVP/HVN: the held word and the
+*   valid bit at L1, HP high when the loaded DP was high.
+*   Every tail on a local line that TEST_EN joins to VBN; GND while it is low.
+.subckt cml2cmos VCC VDDL GND TEST_EN HP0 HN0 ... HP4 HN4 HVP HVN
++ Q0 Q1 Q2 Q3 Q4 QV VBN
+*   Q, QV at 1.2 V CMOS on VDDL, Q = 1 when HP > HN; all low while TEST_EN is low.
 ```
+
+## Test path
+
+The capture block carries each TCK rising edge into the CLK domain and loads
+one whole output word into its holding register; cml2cmos converts the held
+word and the valid bit to 1.2 V CMOS for the test logic. Both blocks draw
+leakage alone while TEST_EN is low, and cml2cmos then holds Q0..Q4 and QV low.
+
+The synchroniser's flip-flops S1 and S2 and the previous-state flip-flop S3
+are clocked by a local copy of CKF inverted, so they move at the CLK falling
+edge, half a period after DP/DN change. The load window LD = S2 and not S3
+opens after the falling edge that first sees TCK high (two or three periods
+after the TCK edge) and closes one period later, between two DP/DN changes.
+The register is a set of CML latches, transparent while LD is high, so it
+holds the word that the output flip-flops presented at the rising edge inside
+the window. The valid latch loads S2 in the same window, which is 1. S2, S3
+and the valid latch have unequal loads (1.5 and 1.2 kohm), so that from their
+balanced start at test-mode entry they come up S2 = 0, S3 = 1 and valid = 0,
+and no window opens before the first TCK edge.
+
+The following table gives the timing that the test logic relies on.
+
+| Event | Time |
+|---|---|
+| TCK rising edge to load window close | 2.5 to 3.5 CLK periods plus the local delays |
+| Window close to Q and QV settled | under 2 ns |
+| Held word read by the test logic | the next TCK rising edge |
+| TEST_EN rising edge to the first TCK rising edge | at least 10 ns (the capture bench) |
+| TCK | at most 125 MHz, low when TEST_EN rises |
+
+Joining the capture's tail line to VBN at test-mode entry shares about 3 pF
+of uncharged gates with VBN, so the converter's tail currents dip for a few
+nanoseconds after TEST_EN rises.
 
 ## Thresholds
 
