@@ -59,7 +59,9 @@ XMLN  LKN VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
 * 1.5 kohm. S2 has its true-side loads 1.5 kohm and its complement 1.2 kohm,
 * S3 the reverse: a balanced latch then resolves S2 = 0 and S3 = 1, so the
 * latches that power up when TEST_EN rises open no load window before the
-* first TCK edge (R-14). The swing of the short side is 0.24 V.
+* first TCK edge (R-14). The swing of the short side is 0.24 V. Every npn
+* in this cell is Nx=1: none carries more than 300 uA, and the least
+* capacitance loads CKF, DP/DN and the local lines.
 
 * S1: RX -> A1
 XRM1P VCC M1P GND rppd w=1u l=5.63u

@@ -33,10 +33,10 @@ TCK_FIRST_PS = 16250  # a CLK falling edge at the pins; the first TCK edge is at
 TCK_PER_PS = 8000     # 125 MHz, a whole number of CLK periods
 TCK_EDGE_PS = 100     # tester's 10-90
 # TCK rising-edge phases after a CLK falling edge at the pins. Edge k opens the
-# load read at edge k+1; the last one is read only. At typ a phase of 126 ps
-# is synchronised one CLK period earlier than one of 251 ps, so S1 decides
-# between them: 200 to 245 ps in steps of 15 ps lie on that boundary.
-PHASES_PS = [0, 125, 200, 215, 230, 245, 375, 60]
+# load read at edge k+1; the last one is read only. At typ a phase of 231 ps
+# is synchronised one CLK period earlier than one of 246 ps, so S1 decides
+# between them: 231 to 243 ps in steps of 4 ps lie on that boundary.
+PHASES_PS = [0, 125, 231, 235, 239, 243, 375, 60]
 TEN_FALL_AFTER_PS = 1000    # after the last TCK edge
 OFF_READ_AFTER_PS = 2000    # outputs read low this long after TEST_EN falls
 SEED = 8

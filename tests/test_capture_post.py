@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_capture_post.py  known-answer tests of the capture measurement
+# ------------------------------------------------------------------------------
 """Known-answer tests of the capture measurement (scripts/capture_post.py)."""
 import subprocess
 import sys

@@ -98,19 +98,23 @@ and the valid latch have unequal loads (1.5 and 1.2 kohm), so that from their
 balanced start at test-mode entry they come up S2 = 0, S3 = 1 and valid = 0,
 and no window opens before the first TCK edge.
 
-The following table gives the timing that the test logic relies on.
+The following table gives the timing that the test logic relies on, from
+the capture bench at typical (schematic).
 
 | Event | Time |
 |---|---|
-| TCK rising edge to load window close | 2.5 to 3.5 CLK periods plus the local delays |
-| Window close to Q and QV settled | under 2 ns |
-| Held word read by the test logic | the next TCK rising edge |
-| TEST_EN rising edge to the first TCK rising edge | at least 10 ns (the capture bench) |
+| TCK rising edge at the pin to load window close | 1.35 to 1.85 ns: 0.28 ns to RX, up to one CLK period to the next falling edge, two periods through S2 and S3 |
+| Window close to Q and QV settled | under 0.21 ns |
+| Held word read by the test logic | the next TCK rising edge, at least 5.78 ns after Q settles at 125 MHz |
+| TEST_EN rising edge to the first TCK rising edge | at least 10 ns |
 | TCK | at most 125 MHz, low when TEST_EN rises |
 
 Joining the capture's tail line to VBN at test-mode entry shares about 3 pF
-of uncharged gates with VBN, so the converter's tail currents dip for a few
-nanoseconds after TEST_EN rises.
+of uncharged gates with VBN, so the converter's tail currents dip after
+TEST_EN rises. In the capture bench, where 13 pF stands for the gates of the
+macro's other tails, VBN fell by 21 mV (about 5 % of the tail current) and
+had recovered three quarters of it 20 ns later. The whole converter has not
+been simulated through test-mode entry.
 
 ## Thresholds
 
