@@ -42,11 +42,17 @@ XMRT  ER  VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2   ; 200 uA
 * LK rises at the CLK falling edge, so the synchroniser moves half a period
 * after DP/DN change, and the load window that it opens holds one whole
 * DP/DN word at its close. One pair of bases on CKF keeps the encoder's timing.
-XQKA  KN  CKP EK GND npn13G2 Nx=1
-XQKB  KP  CKN EK GND npn13G2 Nx=1
+* The pair takes L2 levels, so uncascoded its off side would see two Vbe
+* (1.74 V at 0 C) from a collector at VCC. Cascodes with their bases at VCC
+* hold its collectors one Vbe down.
+XQKA  KXN CKP EK  GND npn13G2 Nx=1
+XQKB  KXP CKN EK  GND npn13G2 Nx=1
+XQKCA KN  VCC KXN GND npn13G2 Nx=1   ; cascode: pair Vce about 0.85 V
+XQKCB KP  VCC KXP GND npn13G2 Nx=1
 XRKA  VCC KN  GND rppd w=1u l=5.63u   ; 0.3 V at 200 uA
 XRKB  VCC KP  GND rppd w=1u l=5.63u
 XMKT  EK  VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2   ; 200 uA
+XRBK  EK  GND GND rhigh w=0.5u l=100u  ; bleed, see below
 XQLP  VCC KN  LKP GND npn13G2 Nx=1   ; LK = /CLK at L2
 XQLN  VCC KP  LKN GND npn13G2 Nx=1
 XMLP  LKP VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2   ; 200 uA, six clock pairs
@@ -158,6 +164,11 @@ XWLDN LDN GND cparasitic c=20f
 * resistors of 50 kohm across each enable device (about 15 uA) hold the idle
 * pair's emitter while LD rests for a TCK period (the encoder's stopped-clock
 * stall). H is high when D was high at the close.
+* With TEST_EN low every tail is off, and the pairs whose bases CKF and DP/DN
+* toggle would leave their emitters floating on junctions at near-zero
+* current, which doubled the encoder bench's run time. A bleed of about
+* 5 uA from each such emitter node keeps the junctions conducting, for
+* 0.1 mW in mission mode.
 
 * bit 0
 XRH0P VCC HP0 GND rppd w=1u l=5.63u   ; 0.3 V at 200 uA
@@ -169,6 +180,7 @@ XQH0LN HP0 HN0 EH0L GND npn13G2 Nx=1
 XQH0EL EH0D LDP EH0C GND npn13G2 Nx=1   ; LD high: load
 XQH0EH EH0L LDN EH0C GND npn13G2 Nx=1   ; LD low: hold
 XMH0  EH0C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2   ; 200 uA
+XRB0  EH0C GND GND rhigh w=0.5u l=100u  ; bleed
 XRK0D EH0D EH0C GND rppd w=1u l=192.17u   ; keep-alive
 XRK0L EH0L EH0C GND rppd w=1u l=192.17u
 
@@ -182,6 +194,7 @@ XQH1LN HP1 HN1 EH1L GND npn13G2 Nx=1
 XQH1EL EH1D LDP EH1C GND npn13G2 Nx=1
 XQH1EH EH1L LDN EH1C GND npn13G2 Nx=1
 XMH1  EH1C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
+XRB1  EH1C GND GND rhigh w=0.5u l=100u  ; bleed
 XRK1D EH1D EH1C GND rppd w=1u l=192.17u
 XRK1L EH1L EH1C GND rppd w=1u l=192.17u
 
@@ -195,6 +208,7 @@ XQH2LN HP2 HN2 EH2L GND npn13G2 Nx=1
 XQH2EL EH2D LDP EH2C GND npn13G2 Nx=1
 XQH2EH EH2L LDN EH2C GND npn13G2 Nx=1
 XMH2  EH2C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
+XRB2  EH2C GND GND rhigh w=0.5u l=100u  ; bleed
 XRK2D EH2D EH2C GND rppd w=1u l=192.17u
 XRK2L EH2L EH2C GND rppd w=1u l=192.17u
 
@@ -208,6 +222,7 @@ XQH3LN HP3 HN3 EH3L GND npn13G2 Nx=1
 XQH3EL EH3D LDP EH3C GND npn13G2 Nx=1
 XQH3EH EH3L LDN EH3C GND npn13G2 Nx=1
 XMH3  EH3C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
+XRB3  EH3C GND GND rhigh w=0.5u l=100u  ; bleed
 XRK3D EH3D EH3C GND rppd w=1u l=192.17u
 XRK3L EH3L EH3C GND rppd w=1u l=192.17u
 
@@ -221,6 +236,7 @@ XQH4LN HP4 HN4 EH4L GND npn13G2 Nx=1
 XQH4EL EH4D LDP EH4C GND npn13G2 Nx=1
 XQH4EH EH4L LDN EH4C GND npn13G2 Nx=1
 XMH4  EH4C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
+XRB4  EH4C GND GND rhigh w=0.5u l=100u  ; bleed
 XRK4D EH4D EH4C GND rppd w=1u l=192.17u
 XRK4L EH4L EH4C GND rppd w=1u l=192.17u
 

@@ -369,6 +369,31 @@ found by hand analysis of the levels before simulation.
   and the model wrote the same parameter file** (model bench, typ). Fix: the
   stop time follows the last edge, and the files have their own names.
 
+## Capture and cml2cmos
+
+- **The capture's parameter file had one row a time point** (capture bench,
+  typ). Cause: `wrdata` of `meas` results after the transient wrote one row
+  for every time point, and the post script refused the file. Fix: the
+  scalars are copied into the const plot first.
+- **A 2 mV excursion of the load line at the balanced start counted as a
+  load** (capture bench, typ). Fix: a load window counts only after it rises
+  past 0.1 V.
+- **The synchroniser's decision point was 30 ps earlier than estimated**
+  (capture bench, typ: between 235 and 239 ps after a CLK falling edge,
+  estimated 265 ps). Cause: S1's master needs its data about 30 ps before
+  the clock edge. Fix: the bench's TCK phases straddle the measured point.
+- **The switched-off capture doubled the encoder bench's run time** (encoder
+  bench, typ: 9.2 CPU-minutes against 4.2 before the capture). Cause: with
+  TEST_EN low, the pairs whose bases CKF and DP/DN toggle had floating
+  emitters on junctions at near-zero current. Fix: a bleed of about 5 uA
+  from each such emitter node (6.9 CPU-minutes; 25 uA gave no more). The
+  mission-mode current of the capture row is bounded at 50 uA instead of the
+  first cut's 5 uA, for 0.1 mW.
+- **The capture's clock receiver took L2 levels into a pair with its
+  collectors at VCC** (reading of the netlist): its off side would see two
+  Vbe, 1.74 V at 0 C, in test mode. Fix: common-base cascodes with their
+  bases at VCC.
+
 ## Rows not met, with their attempts
 
 Each row below is listed in signoff/pending with its best figure. The
