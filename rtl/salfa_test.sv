@@ -11,10 +11,10 @@ module salfa_test (
   output logic       tdo
 );
 
-  localparam int CODES       = 32;
-  localparam int COUNT_BITS  = 16;
-  localparam int COUNT_TOTAL = CODES * COUNT_BITS;
-  localparam int DUMP_BITS   = COUNT_TOTAL + CODES;
+  localparam int         CODES       = 32;
+  localparam int         COUNT_BITS  = 16;
+  localparam logic [9:0] COUNT_TOTAL = 10'(CODES * COUNT_BITS);
+  localparam logic [9:0] DUMP_BITS   = 10'(CODES * COUNT_BITS + CODES);
 
   logic [COUNT_BITS-1:0] count [CODES];
   logic [CODES-1:0]      missing;
