@@ -34,7 +34,7 @@ module tb_salfa_test;
   );
 
   // clocks
-  // TCK edges fall 137 ps off the CLK grid, so the bench never races the
+  // TCK edges lie 137 ps off the CLK grid, so the bench never races the
   // capture's synchroniser.
   always #(CLK_PERIOD / 2) clk = ~clk;
 

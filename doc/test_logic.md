@@ -75,3 +75,41 @@ derate of 0.95 early and 1.05 late.
 The held word passes only the Gray conversion before its register, and the
 other inputs one gate at most, so the inputs leave most of the period to the
 capture.
+
+The flow takes the logic through synthesis, placement, clock tree, routing
+and fill at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners. The run below used two threads and gave the following results.
+
+| Result | Slow | Fast |
+|---|---|---|
+| worst setup slack, extracted | 1.438 ns | 4.124 ns |
+| worst hold slack, extracted | 0.091 ns | 0.081 ns |
+| routing violations | 0 | |
+| cells (no fill), of them flip-flops | 4055, 564 | |
+| standard-cell area, core area | 66 229 um2, 200 397 um2 | |
+| run time | 19 min 14 s wall, 2002 s user CPU | |
+
+Detailed routing takes 858 s of the run. The clock tree and hold repair add
+561 buffers.
+
+![The test logic as routed, 485 x 485 um (scripts/plot_layout.py on the flow's 6_final.gds)](test_logic_layout.png)
+
+## 5. Verification
+
+The logic bench (scripts/rtl_bench.py) runs rtl/tb_salfa_test.sv around the
+converter model twice and rtl/tb_reset.sv once, in Icarus. Every count and
+map bit of every dump is compared with the bench's own count of the words it
+reads from the model on the same TCK edges. The cases are listed below.
+
+| Case | Model | Checks besides the comparison |
+|---|---|---|
+| slow ramp, 2560 TCK periods over -250 to +250 mV | ideal | codes 1 to 30 counted 64 +- 2, the map empty, a second dump the same |
+| distinct counts in scrambled order | ideal | codes 1, 16 and 31 counted 4, 49 and 94 (field and bit order) |
+| TRST_N between TCK edges while counting, and during a dump | ideal | nothing counted before the reset survives, TDO low in reset |
+| saturation | ideal | code 20 stops at 65535 |
+| thresholds 12 and 13 swapped, the word of code 12 left in the holding register at test-mode entry | tests/cases/swapped_12_13.txt | the map holds code 12 alone; codes 11 and 13 counted 128 and 64 +- 2 |
+| reset with every other input unknown, then a whole dump | none | TDO never unknown; 64 TDO edges high (the 32 map bits) |
+
+The saturation case presets the count of code 20 to 65523 through the
+hierarchy, because the model takes about 0.2 ms of CPU a CLK period in
+Icarus and 65536 TCK periods would take minutes.
