@@ -20,7 +20,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan and placement
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.50
+export PLACE_DENSITY    = 0.35
 export MAKE_TRACKS      = $(FLOW_DIR)make_tracks.tcl
 
 # clock tree

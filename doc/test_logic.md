@@ -82,15 +82,18 @@ corners. The run below used two threads and gave the following results.
 
 | Result | Slow | Fast |
 |---|---|---|
-| worst setup slack, extracted | 1.438 ns | 4.124 ns |
-| worst hold slack, extracted | 0.091 ns | 0.081 ns |
+| worst setup slack, extracted | 1.218 ns | 3.929 ns |
+| worst hold slack, extracted | 0.083 ns | 0.078 ns |
 | routing violations | 0 | |
-| cells (no fill), of them flip-flops | 4055, 564 | |
-| standard-cell area, core area | 66 229 um2, 200 397 um2 | |
-| run time | 19 min 14 s wall, 2002 s user CPU | |
+| cells (no fill), of them flip-flops | 4121, 564 | |
+| standard-cell area, core area | 68 330 um2, 200 397 um2 | |
+| run time, the flow alone (make) | 15 min 57 s wall, 1653 s user CPU | |
+| run time, the flow bench in `signoff sim` | 20 min 31 s wall, 2074 s user CPU | |
 
-Detailed routing takes 858 s of the run. The clock tree and hold repair add
-561 buffers.
+Detailed routing takes 656 s of the run. The clock tree adds 192 buffers and
+timing repair 571. A placement density of 0.35 gave the shortest run of the
+two tried: at 0.50 the cells crowd the middle of the core, and detailed
+routing took 858 s.
 
 ![The test logic as routed, 485 x 485 um (scripts/plot_layout.py on the flow's 6_final.gds)](test_logic_layout.png)
 
