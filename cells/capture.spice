@@ -52,7 +52,7 @@ XQKCB KP  VCC KXP GND npn13G2 Nx=1
 XRKA  VCC KN  GND rppd w=1u l=5.63u   ; 0.3 V at 200 uA
 XRKB  VCC KP  GND rppd w=1u l=5.63u
 XMKT  EK  VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2   ; 200 uA
-XRBK  EK  GND GND rhigh w=0.5u l=100u  ; bleed, see below
+XRBK  EK  GND GND rhigh w=0.5u l=200u  ; bleed, see below
 XQLP  VCC KN  LKP GND npn13G2 Nx=1   ; LK = /CLK at L2
 XQLN  VCC KP  LKN GND npn13G2 Nx=1
 XMLP  LKP VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2   ; 200 uA, six clock pairs
@@ -166,9 +166,9 @@ XWLDN LDN GND cparasitic c=20f
 * stall). H is high when D was high at the close.
 * With TEST_EN low every tail is off, and the pairs whose bases CKF and DP/DN
 * toggle would leave their emitters floating on junctions at near-zero
-* current, which doubled the encoder bench's run time. A bleed of about
-* 5 uA from each such emitter node keeps the junctions conducting, for
-* 0.1 mW in mission mode.
+* current, which doubled the encoder bench's run time. A bleed of 2 to 5 uA
+* from each such emitter node (rhigh, 0.27 Mohm) keeps the junctions
+* conducting, for less than 0.1 mW in mission mode.
 
 * bit 0
 XRH0P VCC HP0 GND rppd w=1u l=5.63u   ; 0.3 V at 200 uA
@@ -180,7 +180,7 @@ XQH0LN HP0 HN0 EH0L GND npn13G2 Nx=1
 XQH0EL EH0D LDP EH0C GND npn13G2 Nx=1   ; LD high: load
 XQH0EH EH0L LDN EH0C GND npn13G2 Nx=1   ; LD low: hold
 XMH0  EH0C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2   ; 200 uA
-XRB0  EH0C GND GND rhigh w=0.5u l=100u  ; bleed
+XRB0  EH0C GND GND rhigh w=0.5u l=200u  ; bleed
 XRK0D EH0D EH0C GND rppd w=1u l=192.17u   ; keep-alive
 XRK0L EH0L EH0C GND rppd w=1u l=192.17u
 
@@ -194,7 +194,7 @@ XQH1LN HP1 HN1 EH1L GND npn13G2 Nx=1
 XQH1EL EH1D LDP EH1C GND npn13G2 Nx=1
 XQH1EH EH1L LDN EH1C GND npn13G2 Nx=1
 XMH1  EH1C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
-XRB1  EH1C GND GND rhigh w=0.5u l=100u  ; bleed
+XRB1  EH1C GND GND rhigh w=0.5u l=200u  ; bleed
 XRK1D EH1D EH1C GND rppd w=1u l=192.17u
 XRK1L EH1L EH1C GND rppd w=1u l=192.17u
 
@@ -208,7 +208,7 @@ XQH2LN HP2 HN2 EH2L GND npn13G2 Nx=1
 XQH2EL EH2D LDP EH2C GND npn13G2 Nx=1
 XQH2EH EH2L LDN EH2C GND npn13G2 Nx=1
 XMH2  EH2C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
-XRB2  EH2C GND GND rhigh w=0.5u l=100u  ; bleed
+XRB2  EH2C GND GND rhigh w=0.5u l=200u  ; bleed
 XRK2D EH2D EH2C GND rppd w=1u l=192.17u
 XRK2L EH2L EH2C GND rppd w=1u l=192.17u
 
@@ -222,7 +222,7 @@ XQH3LN HP3 HN3 EH3L GND npn13G2 Nx=1
 XQH3EL EH3D LDP EH3C GND npn13G2 Nx=1
 XQH3EH EH3L LDN EH3C GND npn13G2 Nx=1
 XMH3  EH3C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
-XRB3  EH3C GND GND rhigh w=0.5u l=100u  ; bleed
+XRB3  EH3C GND GND rhigh w=0.5u l=200u  ; bleed
 XRK3D EH3D EH3C GND rppd w=1u l=192.17u
 XRK3L EH3L EH3C GND rppd w=1u l=192.17u
 
@@ -236,7 +236,7 @@ XQH4LN HP4 HN4 EH4L GND npn13G2 Nx=1
 XQH4EL EH4D LDP EH4C GND npn13G2 Nx=1
 XQH4EH EH4L LDN EH4C GND npn13G2 Nx=1
 XMH4  EH4C VBC GND GND sg13_lv_nmos w=10u l=0.5u ng=2 m=2
-XRB4  EH4C GND GND rhigh w=0.5u l=100u  ; bleed
+XRB4  EH4C GND GND rhigh w=0.5u l=200u  ; bleed
 XRK4D EH4D EH4C GND rppd w=1u l=192.17u
 XRK4L EH4L EH4C GND rppd w=1u l=192.17u
 

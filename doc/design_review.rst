@@ -12,8 +12,10 @@ SALFA design review
 The plan was read before any circuit existed (findings DR-1 to DR-10), read a
 second time against the specification (cases S-1 to S-3), and the first
 landing was read with its clean-clone CI run and experiments on its decks
-(R-1 to R-11, then R-12 to R-16 on the revised plan); P-1 to P-4 are
-the project's own findings while closing the corners. The table below gives
+(R-1 to R-11, then R-12 to R-16 on the revised plan), and the corners and
+the drawn ladder were read with a clean-clone run (R-17 to R-22, then R-23
+to R-26 on the revised budgets). P-1 to P-4 are the project's own findings
+while closing the corners, P-5 and P-6 while building the test path. The table below gives
 every finding with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it with its latest result. Severity is
 high where a binding row of the specification fails, medium where a project
@@ -41,7 +43,8 @@ every other block is its schematic.
      - offset_sigma (comparator bench, 30 samples a corner): 1.07, 0.98 and
        1.29 mV at typ, slow_cold and fast_hot against 2.5 mV. Planted fault
        tests/faults/comparator_shared_mismatch.patch (one m=16 instance) is
-       caught. INL, DNL and missing codes wait for the model (pending).
+       caught. inl, dnl and missing_codes (model bench, thresholds of the
+       front end on transistors with mismatch, 8 samples a corner): INL_DNL.
    * - DR-2
      - T/H stages at full switching distort (DC drop equal to the swing).
      - high
@@ -55,7 +58,8 @@ every other block is its schematic.
      - The input phase is stated once against the CLK pin with the typical
        aperture delay from the tha bench, never tuned.
      - tests/test_adc_post.py (ideal quantiser 4.632 at zero phase, 4.625 to
-       5.017 over 16 ps). The model's own aperture delay waits for the model.
+       5.017 over 16 ps). The model bench measures the sampling delay at its
+       corner and the model applies it: enob_model_tt AGREEMENT.
    * - DR-4
      - No one-hot line for code 0: all ROM lines low below -187.5 mV.
      - high
@@ -114,7 +118,7 @@ every other block is its schematic.
      - high
      - A capture block loads one whole word into a CML holding register once
        a TCK period (R-8).
-     - Not built yet (signoff/pending, test_logic).
+     - As R-8.
    * - S-3
      - The Vce stress covers one trim code; TRIM = 15 lowers the bottom fine
        tap further.
@@ -196,7 +200,10 @@ every other block is its schematic.
      - The test path reads a word that changes under TCK.
      - high
      - A capture block with a holding register loaded once a TCK period.
-     - Not built yet (signoff/pending, test_logic).
+     - capture bench (transistors): CAPTURE_WORDS. logic_bench (the test
+       logic around the model): thresholds 12 and 13 swapped, ramped
+       slowly, give exactly one missing code (12), and 0 failures in every
+       case. Planted fault tests/faults/logic_count_without_valid.patch.
    * - R-9
      - The review lines were split over two folders, with no severity.
      - low
@@ -205,8 +212,11 @@ every other block is its schematic.
    * - R-10
      - Files began with summaries of ports, levels and currents.
      - low
-     - Each file is brought to the house style when it is next touched.
-     - Reading of the files touched.
+     - Each file is brought to the house style.
+     - Reading of the cells, benches, scripts, tests, layout scripts and
+       configuration files: ruled banners, ruled section titles, the
+       opening summaries moved to the steps they explain. The generated
+       encoder netlist and bench keep their generator's comments.
    * - R-11
      - Ladder contacts and rails must carry their current (rsil 0.3 mA a
        contact, Metal1 1 mA/um).
@@ -246,7 +256,9 @@ every other block is its schematic.
      - high
      - A valid bit set by the first load, cml2cmos off and held low with
        TEST_EN low.
-     - Not built yet (signoff/pending, test_logic).
+     - capture bench: CAPTURE_VALID. logic_bench: test-mode entry with the
+       missing code's word left in the register still reports the code
+       missing (0 failures).
    * - R-15
      - The full-scale budget leaves no room for the trim's own reading.
      - medium
@@ -254,8 +266,9 @@ every other block is its schematic.
        The datasheet states the ramp accuracy.
      - fs_error: the drift against the trim at 27 C and 2.5 V is -0.26 %
        (0.08 LSB) at fast_hot and -0.10 to -0.16 % at slow_cold (trim
-       bench, samples 1 to 4), within the 0.13 LSB. The datasheet is not
-       written yet.
+       bench, samples 1 to 4), within the 0.13 LSB. doc/datasheet.md,
+       section 10, gives the procedure and the ramp accuracy: the product of
+       ramp slope and TCK period known within 0.1 %, 256 conversions a code.
    * - R-16
      - The simulation budget does not fit 30 minutes on 8 cores.
      - medium
@@ -302,3 +315,91 @@ every other block is its schematic.
      - VBNO's filter capacitor from 4 to 20 pF.
      - ladder_settle (kickback bench): the clocked offset fell to 0.9 to
        1.6 mV; the worst tap 1.55, 2.96 and 3.38 mV (pending).
+   * - P-5
+     - With TEST_EN low, the capture's pairs whose bases CKF and DP/DN
+       toggle had floating emitters, which doubled the encoder bench's run
+       time (9.2 against 4.2 CPU-minutes at typ).
+     - medium
+     - A bleed of 2 to 5 uA from each such emitter node: under 0.1 mW in
+       mission mode.
+     - encoder bench at typ: 6.9 CPU-minutes. Project row
+       capture_mission_current (at most 50 uA): CAPTURE_MISSION.
+   * - P-6
+     - The capture's clock receiver took L2 levels into a pair with its
+       collectors at VCC: two Vbe (1.74 V at 0 C) on the off side in test
+       mode.
+     - high
+     - Common-base cascodes with their bases at VCC.
+     - Reading of the netlist. vce_max covers mission mode only (stress
+       bench); test mode has no Vce run.
+   * - R-17
+     - ladder_settle misses because of the T/H's output tails: their drain
+       capacitance turns the hold nodes' common-mode steps into a
+       common-mode current in RL.
+     - high
+     - A smaller common-mode step at the hold nodes, or a tail of much less
+       capacitance with a new level plan; then the replica goes.
+     - Open: the next issue ("The ladder's settling met"). ladder_settle
+       and ladder_settle_slow_hot stay pending.
+   * - R-18
+     - CI does not fit its budget, and the model, the logic and the flow add
+       to it.
+     - high
+     - Per-run cost first (power-up without forced steps, one stress sweep,
+       cheap model runs), at most 350 CPU-minutes and 60 minutes on 8 cores.
+     - Open: the issue after it ("Power-up without forced steps, CI inside
+       its budget"). This work's CI: CI_TIME.
+   * - R-19
+     - The comparator inputs saturate at every power-up until the ladder
+       current is up; every whole-macro deck forces 0.25 ns steps through
+       its first 100 ns.
+     - medium
+     - Sequence or clamp so that the inputs stay out of saturation; then
+       drop the forced steps.
+     - Open (issue "Power-up without forced steps"). The model bench forces
+       them too: 1818 of its 2494 time points.
+   * - R-20
+     - hold_to_latch stays 1.5 mV over its row; the end comparators' 2 mV
+       is not isolated.
+     - medium
+     - Measure again after R-17, then isolate the end comparators' part.
+     - Open (issue "The ladder's settling met"); hold_to_latch pending.
+   * - R-21
+     - The largest file is generated (benches/vce_probe.inc), the power-up
+       source is written out in five decks, adc_bench repeats trim_bench's
+       ngspice call, clkbuf and bias kept their opening summaries.
+     - low
+     - Generate the probe into build/, one shared include, one ngspice
+       helper, the house style.
+     - clkbuf.spice and bias.spice are in the house style (this work). The
+       rest is open (issue "Power-up without forced steps").
+   * - R-22
+     - The kickback bench tries one DC input, which is not the worst.
+     - high
+     - Find the worst DC input by a sweep, run it and mid-scale, print the
+       worst; speed up the array ends.
+     - Open (issue "The ladder's settling met").
+   * - R-23
+     - The kickback bench reads the clocked offset before the bias settles.
+     - high
+     - Count edges after five time constants of the slowest bias node, or
+       make those nodes settle within a short warm-up.
+     - Open (issue "The ladder's settling met").
+   * - R-24
+     - Two of the three fix directions for R-17 fail at the worst case.
+     - medium
+     - The main fix is a smaller common-mode step at the hold nodes (0.3 mV
+       at LA/LB at 100 ps).
+     - Open (issue "The ladder's settling met").
+   * - R-25
+     - The settling split used the whole limit.
+     - medium
+     - Transient <= 0.65 mV and clocked offset <= 0.35 mV, each at the
+       worst corner and input.
+     - Open (issue "The ladder's settling met").
+   * - R-26
+     - The simulation budget mixed two units.
+     - low
+     - One unit, the user CPU time of each run, recorded by bench.
+     - .ci/run prints the user CPU time of the whole run; the README
+       records this work's figures by bench (CI_TIME).

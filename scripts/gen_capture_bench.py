@@ -24,12 +24,13 @@ TARGET = "benches/capture.sp"
 
 # ---- timing (ps) -------------------------------------------------------------
 T_PS = 500            # 2 GS/s
-T0_PS = 500           # first CLK rising edge at the pins (50 % point)
+POWER_UP_PS = 60000   # supplies ramp from 0 V in 10 ns, then the bias lines settle (VBN: 13 pF)
+T0_PS = POWER_UP_PS + 500   # first CLK rising edge at the pins (50 % point)
 TEDGE_PS = 30         # CLK and T line edges, 10-90
 TCQ_PS = 120          # T lines change this long after the CLK pin's rising edge (clkbuf and comparator)
-MISSION_PS = (2000, 6000)   # TEST_EN low: capture and cml2cmos supply current, whole periods
-TEN_RISE_PS = 6100
-TCK_FIRST_PS = 16250  # a CLK falling edge at the pins; the first TCK edge is at this plus its phase
+MISSION_PS = (POWER_UP_PS + 2000, POWER_UP_PS + 6000)   # TEST_EN low: capture and cml2cmos supply current, whole periods
+TEN_RISE_PS = POWER_UP_PS + 6100
+TCK_FIRST_PS = POWER_UP_PS + 16250  # a CLK falling edge at the pins; the first TCK edge is at this plus its phase
 TCK_PER_PS = 8000     # 125 MHz, a whole number of CLK periods
 TCK_EDGE_PS = 100     # tester's 10-90
 # TCK rising-edge phases after a CLK falling edge at the pins. Edge k opens the
@@ -74,21 +75,24 @@ def bench():
     a("* TEST_EN is low until the mission window has been measured, and falls again")
     a("* after the last TCK edge. TCK rises at the phases of PHASES_PS after a CLK")
     a("* falling edge at the pins. scripts/capture_post.py reads what this deck writes.")
+    a("* The supplies ramp from 0 V (transient from zero, uic) and the bench settles")
+    a("* for 60 ns with the clock stopped high, because no operating point of it")
+    a("* converges at slow_cold or fast_hot.")
     a("")
     a("* ---- supplies, one source a block")
-    a("VCCK vcck 0 {vdd}")
-    a("VCCE vcce 0 {vdd}")
-    a("VCCP vccp 0 {vdd}")
-    a("VCCC vccc 0 {vdd}")
-    a("VCCD vcc 0 {vdd}")
-    a("VDLP vdlp 0 {vdd_logic}")
-    a("VDLC vdlc 0 {vdd_logic}")
-    a("VDLD vddl 0 {vdd_logic}")
+    a("VCCK vcck 0 PWL(0 0 10n {vdd})")
+    a("VCCE vcce 0 PWL(0 0 10n {vdd})")
+    a("VCCP vccp 0 PWL(0 0 10n {vdd})")
+    a("VCCC vccc 0 PWL(0 0 10n {vdd})")
+    a("VCCD vcc 0 PWL(0 0 10n {vdd})")
+    a("VDLP vdlp 0 PWL(0 0 10n {vdd_logic})")
+    a("VDLC vdlc 0 PWL(0 0 10n {vdd_logic})")
+    a("VDLD vddl 0 PWL(0 0 10n {vdd_logic})")
     a("")
     a("* ---- bias: 2 IT into two units each, as the bias cell does (IT = VREF/Rt, rppd)")
     a("* The 13 pF on VBN stands for the gates of the macro's other tails (about 200")
     a("* units), which share the charge that the capture's tail line draws at entry.")
-    a("VREFB vrefb 0 1.2")
+    a("VREFB vrefb 0 PWL(0 0 10n 1.2)")
     a(f"XRT vrefb rtb 0 rppd w=1u l={rppd_l(12000, 1.0)}u")
     a("VRT rtb 0 0")
     a("FBN vcc vbn VRT 2")
@@ -105,7 +109,7 @@ def bench():
     pw = T_PS / 2 - tr
     a(f"VCKP ckps ckm PULSE(0.1 -0.1 {t_start:.1f}p {tr:.1f}p {tr:.1f}p {pw:.1f}p {T_PS}p)")
     a(f"VCKN ckns ckm PULSE(-0.1 0.1 {t_start:.1f}p {tr:.1f}p {tr:.1f}p {pw:.1f}p {T_PS}p)")
-    a("VCKM ckm 0 {vdd-0.3}")
+    a("VCKM ckm 0 PWL(0 0 10n {vdd-0.3})")
     a("RCKP ckps CLKP 50")
     a("RCKN ckns CLKN 50")
     a("XCLK vcck 0 CLKP CLKN THP THN CKAP CKAN CKBP CKBN CKFP CKFN vbnh clkbuf")
@@ -184,7 +188,7 @@ def bench():
     a("")
     a(".control")
     a("set noaskquit")
-    a(f"tran 5p {tstop}p")
+    a(f"tran 5p {tstop}p uic")
     a("* mean supply currents: mission window (TEST_EN low) and test mode before the first TCK edge")
     for src, name in (("VCCP", "pv"), ("VDLP", "pl"), ("VCCC", "cv"), ("VDLC", "cl")):
         a(f"meas tran m{name} avg i({src}) from={m0}p to={m1}p")

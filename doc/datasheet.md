@@ -123,7 +123,41 @@ the latch edge.
 
 ## 9. Test mode
 
-TEST_MODE
+The test mode measures the converter's code density for the tester. While
+TEST_EN is high, the capture block carries each TCK rising edge into the CLK
+domain and loads one whole output word into a CML holding register, with a
+valid bit that the first load sets. cml2cmos converts the held word and the
+valid bit to 1.2 V CMOS, and the test logic (rtl/salfa_test.sv, sg13g2_stdcell
+on VDDL) reads them at the next TCK rising edge, converts Gray to binary and
+increments a saturating 16-bit count of that code. A code is counted only
+while the valid bit is set, so the word left in the register from an earlier
+test is never counted. While TEST_EN is low the capture and cml2cmos draw
+only their bleed currents and hold their outputs low.
+
+The test path's timing is given in the following table (capture bench at
+typical, schematic, and the flow's constraints).
+
+| Parameter | Value |
+|---|---|
+| TCK frequency | at most 125 MHz, one conversion sampled a TCK period |
+| TCK low when TEST_EN rises, first TCK rising edge after TEST_EN | at least 10 ns; wait 1 us before counting, so that VBN recovers from the capture's tail line joining it |
+| TCK rising edge to the held word loaded | 1.35 to 1.85 ns at 2 GS/s |
+| Held word settled at the test logic | 0.21 ns after the load, at least 5.78 ns before the next TCK edge |
+| TDO valid | shortly after each TCK rising edge, read on the falling edge |
+
+A rising level on TDUMP stops counting. One TCK edge later the map of codes
+counted zero is taken, and the 544 bits of the dump follow on TDO, one a TCK
+period, as the following table gives. The counts are restored by the time
+the dump ends, so a second dump reads them again. TRST_N (active low)
+clears the counts, the map and TDO at once.
+
+| Bits | Content |
+|---|---|
+| 0 to 511 | the counts of codes 0 to 31, 16 bits each, most significant bit first |
+| 512 to 543 | the missing-code map of codes 0 to 31: 1 where the code was counted zero |
+
+The full description of the test logic, its ports and its constraints is in
+doc/test_logic.md.
 
 ## 10. Full-scale trim
 
@@ -140,7 +174,8 @@ The tester trims each part as follows:
 
 1. Power the part at 27 C, VCC = 2.5 V and VDDL = 1.2 V, with CLK at 2 GS/s
    and TRIM at the reset code 8.
-2. Assert TRST_N low and then high, and raise TEST_EN.
+2. Assert TRST_N low and then high, raise TEST_EN with TCK low, and wait
+   1 us.
 3. Ramp the differential input from -225 mV to +225 mV, so that every code
    from 0 to 31 is crossed, with at least 256 TCK periods a code.
 4. Raise TDUMP and read the 32 counts and the missing-code map from TDO.

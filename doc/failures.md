@@ -385,10 +385,18 @@ found by hand analysis of the levels before simulation.
 - **The switched-off capture doubled the encoder bench's run time** (encoder
   bench, typ: 9.2 CPU-minutes against 4.2 before the capture). Cause: with
   TEST_EN low, the pairs whose bases CKF and DP/DN toggle had floating
-  emitters on junctions at near-zero current. Fix: a bleed of about 5 uA
+  emitters on junctions at near-zero current. Fix: a bleed of a few uA
   from each such emitter node (6.9 CPU-minutes; 25 uA gave no more). The
   mission-mode current of the capture row is bounded at 50 uA instead of the
-  first cut's 5 uA, for 0.1 mW.
+  first cut's 5 uA. A 136 kohm bleed drew 58 uA in all at fast_hot (capture
+  bench), so the bleeds are 0.27 Mohm.
+- **The capture bench had no operating point at slow_cold and fast_hot**
+  (capture bench: "timestep too small" in clkbuf's receiver at the initial
+  point, after gmin and source stepping and the transient operating point
+  failed). Fix: the bench powers up from 0 V (uic) with the clock stopped
+  high. With 20 ns of settling it missed one word and the valid bit at
+  slow_cold, because the bench's VBN (13 pF from 200 uA) had not settled
+  when TEST_EN rose; the power-up is 60 ns.
 - **The capture's clock receiver took L2 levels into a pair with its
   collectors at VCC** (reading of the netlist): its off side would see two
   Vbe, 1.74 V at 0 C, in test mode. Fix: common-base cascodes with their
