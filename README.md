@@ -26,7 +26,7 @@ VINP/N --50R--> tha: switched-emitter-follower T/H --> cascoded output pair
                    -> 5 CML flip-flops --> DP/DN[4:0] (host)
                                        \-> capture: TCK synchronised on CLK, 6-bit CML holding
                                            register (word and valid) --> cml2cmos x6 --> Q[4:0], QV
-                                           (test logic: not built yet); off while TEST_EN is low
+                                           --> test logic (rtl/, sg13g2_stdcell) --> TDO; off while TEST_EN is low
 CLKP/N --> clkbuf --> T/H clock (one stage later), 62 latch clock pairs, 5 flip-flops, capture
 VREF   --> bias: op-amp loops, IL from VREF/Rb (rsil) less a supply and a
            temperature share that track the T/H gain, IT = VREF/Rt (rppd)
@@ -42,99 +42,23 @@ cells and generators); `make layout` writes build/ladder.gds.
 
 ![The buffered ladder as drawn, 372 x 134 um](doc/ladder_layout.png)
 
-## Results
-
-The figures below are from one whole run of `make signoff` (`signoff run`
-on signoff/ladder.toml and signoff/salfa.toml) on commit dc6d047; the
-commits after it change documents and the pending list only. Every whole-converter row simulates the extracted ladder
-(Magic, capacitance only); every other block is its schematic. Corners:
-typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C, fast_hot = ff 2.625 V
-85 C. "2 samples" and the like are fixed-seed mismatch runs. Every run of
-the whole converter completed. Every row not met stands in signoff/pending
-with its reason. The adc bench trims each part as the tester does (code
-found at 27 C and 2.5 V, then kept) before it converts.
-
-| Row (limit) | typ | slow_cold | fast_hot | Bench | Status |
-|---|---|---|---|---|---|
-| enob_tt (>= 4.4 bit) | **4.71** | | | adc | met |
-| code_errors_tt (0) | **0** | | | adc | met |
-| power_tt (<= 450 mW) | **400.3** | | | adc | met |
-| enob (>= 4.1 bit, 2 samples) | **5.05, 4.97** | **4.84, 5.00** | **4.76, 4.76** | adc | met |
-| code_errors (0, 2 samples) | **0, 0** | **0, 0** | **0, 0** | adc | met |
-| enob_3gs (stretch, >= 4.2 bit) | 5.02 (14 code errors) | | | adc | stretch, met |
-| ladder_settle (<= 1.25 mV, worst single tap) | 1.55 | 2.96 | 3.38 | kickback | not met (R-3, five attempts) |
-| offset_sigma (<= 2.5 mV, 30 samples) | **1.05** | **0.96** | **1.26** | comparator | met |
-| fs_error (<= 0.5 LSB, 4 samples) | **0.03-0.25** | **0.01-0.39** | **0.02-0.33** | trim | met |
-| fs_error_untrimmed (reported) | +0.37 to +1.67 | -0.36 to +0.90 | +1.40 to +2.74 | trim | reported |
-| vce_max (<= 1.5 V at 2.625 V) | **1.438** | **1.453** | **1.366** | stress | met |
-| bias_pm (>= 45 deg) | **59.7** | **64.2** | **54.7** | loop | met |
-| startup (<= 1000 ns) | **189** | **201** | **202** | startup | met |
-| inl (<= 0.6 LSB, 8 samples) | **0.14-0.39** | **0.19-0.38** | **0.24-0.50** | model | met (`signoff sim`, not yet in a whole run) |
-| dnl (<= 0.8 LSB, 8 samples) | **0.19-0.34** | **0.18-0.30** | **0.22-0.42** | model | met (`signoff sim`, not yet in a whole run) |
-| missing_codes (0, 8 samples) | **0** | **0** | **0** | model | met (`signoff sim`, not yet in a whole run) |
-| enob_model_tt (stretch; goal within 0.3 bit of enob_tt) | 4.75 (0.04 bit from 4.71) | | | model | stretch, goal met |
-| logic and flow rows | | | | rtl, flow | not built yet |
-
-The project's own rows are listed in signoff/salfa.toml.
-
-| Row | typ | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|
-| hold_to_latch (<= 3 mV) | 4.45 mV | 3.98 mV | 4.45 mV | step (not met, five attempts) |
-| comparator_decision (0 wrong of +-1 mV) | **0** | **0** | **0** | comparator_tran |
-| T/H gain in track (0.9 to 1.1) | **0.971** | **0.988** | **0.939** | tha |
-| T/H bandwidth (>= 4 GHz) | **20.1 GHz** | **15.3 GHz** | **25.4 GHz** | tha |
-| T/H THD at 968.75 MHz (<= -40 dB) | **-59.7 dB** | **-60.6 dB** | **-58.7 dB** | tha |
-| T/H aperture delay (recorded; the adc deck states 39.93 ps) | 39.9 ps | 43.5 ps | 35.8 ps | tha |
-| codes 0 and 31 at 2x overrange, TRIM 15 and 8 (0 wrong words) | **0** | **0** | **0** | stress |
-| vce_max at TRIM = 15 (<= 1.5 V) | **1.438 V** | **1.453 V** | **1.366 V** | stress |
-| slow and hot (slow_cold at 85 C) | | ENOB **4.67**, code errors **0**, tap error 2.43 mV | | adc, kickback |
-| encoder words, cml2cmos words (0) | **0, 0** | **0, 0** | **0, 0** | encoder |
-| isrc output match (<= 0.2 %), trim step (1.5 to 1.85 %) | **0.12 %, 1.65 %** | **0.11 %, 1.65 %** | **0.18 %, 1.65 %** | isrc |
-
-The drawn ladder's own configuration, signoff/ladder.toml (kind analog),
-ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, the
-extraction, the row threshold_error (the ladder alone at DC, worst
-comparator threshold against the endpoint line: 0.05, 0.15 and 0.32 mV at
-typ, slow_cold and fast_hot against 0.6 mV), and its planted fault. The
-crossed corners (slow and hot, fast and hot at the low supply, passives
-against transistors) are run by `make crossed` outside CI and written to
-[doc/crossed_corners.md](doc/crossed_corners.md).
-
-![Spectrum and codes, adc bench at typical, extracted ladder](doc/spectrum_typ.png)
-
-The spectrum above is from the adc bench at typical (trim code 6, ENOB 4.71)
-in the whole `make signoff` run of commit dc6d047, with the extracted ladder
-and every other block schematic; `make run` makes the same plot in
-build/run/spectrum.png.
-
-Run time (DR-7, R-16): one whole-converter adc run takes about 16 minutes
-(ngspice, single thread, KLU, reltol 1e-4, 0.5 us power-up and 35 ns
-clocked, extracted ladder), plus about 3.5 for the tester's trim that the
-adc bench runs first. The whole `make signoff` of this table took 3693 s
-for signoff/salfa.toml on this machine's 8 cores, with one more simulation
-running beside it; measured from each run's files, the runs add up to
-about 450 core-minutes (adc 182, stress 94, trim 84, step 45, tha 16,
-kickback 12, encoder 9, the rest 9). That is over the plan's 30 minutes
-and 240 core-minutes (R-16), and more than the 370 core-minutes of the
-previous whole run: every power-up now puts breakpoints every 0.25 ns
-through its first 100 ns, which the runs need to complete (doc/failures.md),
-and the nine trimmed adc runs alone take 182. The DC threshold sweep that
-was to replace the trim's transient cannot start (no operating point of the
-macro converges). The time of the clean-clone `.ci/run` is recorded in the
-closing note of the issue.
+RESULTS_SECTION
 
 ## Commands
 
 Set-up and both jobs on a fresh machine of this project's kind (ngspice,
-signoff and the IHP SG13G2 kit under `$PDK_ROOT` are the machine's; the
-Makefile installs the Python packages the scripts import):
+signoff, Icarus, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`, and
+the IHP SG13G2 kit under `$PDK_ROOT` are the machine's; the Makefile installs
+the Python packages the scripts import):
 
     make run     # the whole converter at typical: ENOB, code errors, power, spectrum (build/run/spectrum.png)
     make test    # what CI runs: signoff run on every configuration in signoff/, then the Python tests
 
 Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE`)
 are the machine's too; `make layout` draws the ladder, and both commands
-run it first.
+run it first. `make model-plots` runs the model bench at typical and draws
+the datasheet's INL, DNL and ENOB curves; `make crossed` runs each block's
+shortest bench at the crossed corners.
 
 `signoff` is a tool this project needs: it runs the benches at the locked
 corners and holds every figure to the specification
@@ -150,8 +74,10 @@ the pending list, `signoff/pending`, which CI prints.
 | cells/ | the circuits (SPICE subcircuits) |
 | layout/ | the ladder's Magic script and its generated sizes |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | measurements (numpy, scipy), netlist generators, the trim search |
+| scripts/ | measurements (numpy, scipy), netlist and bench generators, the trim search, the model, logic and flow benches |
 | tests/ | known-answer tests of every measurement (pytest) |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | model/ | the real-number SystemVerilog model and its testbench (doc/model.md) |
-| doc/ | interfaces, review table (design_review.rst), design failures, the model |
+| rtl/ | the test logic and its benches (doc/test_logic.md) |
+| flow/ | the test logic's OpenROAD flow configuration and constraints |
+| doc/ | the datasheet, interfaces, review table (design_review.rst), design failures, the model and the test logic |

@@ -402,6 +402,14 @@ found by hand analysis of the levels before simulation.
   Vbe, 1.74 V at 0 C, in test mode. Fix: common-base cascodes with their
   bases at VCC.
 
+- **The encoder and capture benches ran at their print step** (encoder
+  bench, 6.9 CPU-minutes at typ). Cause: ngspice bounds the time step by the
+  print step when no maximum is given, 2 ps in the encoder bench. Fix: the
+  encoder bench bounds it at 10 ps (0 wrong words at every corner, clock to
+  DP 56 to 66 ps). The capture bench kept its 5 ps bound, because with 20 ps
+  its run at typ stopped with "timestep too small" in the valid latch at
+  92.8 ns.
+
 ## Rows not met, with their attempts
 
 Each row below is listed in signoff/pending with its best figure. The
