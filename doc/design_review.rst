@@ -44,7 +44,9 @@ every other block is its schematic.
        1.29 mV at typ, slow_cold and fast_hot against 2.5 mV. Planted fault
        tests/faults/comparator_shared_mismatch.patch (one m=16 instance) is
        caught. inl, dnl and missing_codes (model bench, thresholds of the
-       front end on transistors with mismatch, 8 samples a corner): INL_DNL.
+       front end on transistors with mismatch, 8 samples a corner, sim of all 25 runs on 169f75f): INL 0.14-0.39,
+       0.19-0.38 and 0.24-0.50 LSB, DNL at most 0.42 LSB, no missing code
+       (met).
    * - DR-2
      - T/H stages at full switching distort (DC drop equal to the swing).
      - high
@@ -59,7 +61,8 @@ every other block is its schematic.
        aperture delay from the tha bench, never tuned.
      - tests/test_adc_post.py (ideal quantiser 4.632 at zero phase, 4.625 to
        5.017 over 16 ps). The model bench measures the sampling delay at its
-       corner and the model applies it: enob_model_tt AGREEMENT.
+       corner and the model applies it: enob_model_tt 4.75 bit against
+       enob_tt 4.71 (goal within 0.3 bit, met; sim on 90ca300).
    * - DR-4
      - No one-hot line for code 0: all ROM lines low below -187.5 mV.
      - high
@@ -348,7 +351,11 @@ every other block is its schematic.
      - Per-run cost first (power-up without forced steps, one stress sweep,
        cheap model runs), at most 350 CPU-minutes and 60 minutes on 8 cores.
      - Open: the issue after it ("Power-up without forced steps, CI inside
-       its budget"). This work's CI: CI_TIME.
+       its budget"). This work: the clean-clone CI of 1dd254f, with the test
+       path instanced, had reached 67 minutes with about 50 left when it
+       was stopped; the test path was taken out of the top level
+       (capture_top_level) and the circuit fault aimed at a one-run row
+       (inl_tt). README, Run time: about 690 CPU-minutes by bench.
    * - R-19
      - The comparator inputs saturate at every power-up until the ladder
        current is up; every whole-macro deck forces 0.25 ns steps through
@@ -402,4 +409,5 @@ every other block is its schematic.
      - low
      - One unit, the user CPU time of each run, recorded by bench.
      - .ci/run prints the user CPU time of the whole run; the README
-       records this work's figures by bench (CI_TIME).
+       records this work's figures by bench as run counts times measured
+       cost (about 690 CPU-minutes).

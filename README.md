@@ -27,6 +27,7 @@ VINP/N --50R--> tha: switched-emitter-follower T/H --> cascoded output pair
                                        \-> capture: TCK synchronised on CLK, 6-bit CML holding
                                            register (word and valid) --> cml2cmos x6 --> Q[4:0], QV
                                            --> test logic (rtl/, sg13g2_stdcell) --> TDO; off while TEST_EN is low
+                                           (built and run in its own bench; not instanced in the top level yet)
 CLKP/N --> clkbuf --> T/H clock (one stage later), 62 latch clock pairs, 5 flip-flops, capture
 VREF   --> bias: op-amp loops, IL from VREF/Rb (rsil) less a supply and a
            temperature share that track the T/H gain, IT = VREF/Rt (rppd)
@@ -42,7 +43,117 @@ cells and generators); `make layout` writes build/ladder.gds.
 
 ![The buffered ladder as drawn, 372 x 134 um](doc/ladder_layout.png)
 
-RESULTS_SECTION
+## Results
+
+The figures below come from three kinds of run, each named in the table's
+last column:
+
+- **CI-1dd254f**: the clean-clone `.ci/run` of commit 1dd254f, stopped after
+  67 minutes (adc, trim, comparator, kickback, loop, startup and 16 of the
+  25 model runs had finished). In that commit the test path (capture and
+  cml2cmos) was instanced in the top level, switched off. The final commit
+  takes it out again (signoff/pending, capture_top_level), so the whole
+  converter is that of dc6d047 without the old cml2cmos leaf on DP/DN.
+- **dc6d047**: the whole `make signoff` run of the last landing, for the
+  benches whose circuits have not changed since (stress, step, tha, isrc,
+  comparator_tran).
+- **sim**: `signoff sim` of one bench in this work, on the branch or commit
+  named.
+
+Whole-converter rows simulate the extracted ladder (Magic, capacitance
+only), every other block is its schematic, and the model rows run the
+real-number model with thresholds from the front end on transistors.
+Corners: typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C, fast_hot = ff
+2.625 V 85 C. "2 samples" and the like are fixed-seed mismatch runs. The adc
+bench trims each part as the tester does (code found at 27 C and 2.5 V,
+then kept) before it converts.
+
+| Row (limit) | typ | slow_cold | fast_hot | Bench, run | Status |
+|---|---|---|---|---|---|
+| enob_tt (>= 4.4 bit) | **4.71** | | | adc, CI-1dd254f | met |
+| code_errors_tt (0) | **0** | | | adc, CI-1dd254f | met |
+| power_tt (<= 450 mW) | **398.0** | | | adc, CI-1dd254f | met |
+| enob (>= 4.1 bit, 2 samples) | **5.05, 4.97** | **4.84, 5.00** | **4.76, 4.76** | adc, CI-1dd254f | met |
+| code_errors (0, 2 samples) | **0, 0** | **0, 0** | **0, 0** | adc, CI-1dd254f | met |
+| enob_3gs (stretch, >= 4.2 bit) | 5.02 (14 code errors) | | | adc, CI-1dd254f | stretch |
+| ladder_settle (<= 1.25 mV, worst single tap) | 1.55 | 2.96 | 3.38 | kickback, CI-1dd254f | not met (five attempts) |
+| offset_sigma (<= 2.5 mV, 30 samples) | **1.05** | **0.96** | **1.26** | comparator, CI-1dd254f | met |
+| fs_error (<= 0.5 LSB, 4 samples) | **0.03-0.25** | **0.01-0.39** | **0.02-0.33** | trim, CI-1dd254f | met |
+| fs_error_untrimmed (reported) | +0.37 to +1.67 | -0.36 to +0.90 | +1.40 to +2.74 | trim, CI-1dd254f | reported |
+| vce_max (<= 1.5 V at 2.625 V) | **1.438** | **1.453** | **1.366** | stress, dc6d047 | met |
+| bias_pm (>= 45 deg) | **59.7** | **64.2** | **54.7** | loop, CI-1dd254f | met |
+| startup (<= 1000 ns) | **189** | **201** | **200** | startup, CI-1dd254f | met |
+| inl (<= 0.6 LSB, 8 samples) | **0.14-0.39** | **0.19-0.38** | **0.24-0.50** | model, sim on 169f75f (all 25 runs) | met |
+| dnl (<= 0.8 LSB, 8 samples) | **0.19-0.34** | **0.18-0.30** | **0.22-0.42** | model, sim on 169f75f | met |
+| missing_codes (0, 8 samples) | **0** | **0** | **0** | model, sim on 169f75f | met |
+| enob_model_tt (stretch) and the goal (within 0.3 bit of enob_tt) | 4.75, 0.04 bit from 4.71 | | | model, sim on 90ca300 | goal met |
+| logic_bench, logic_reset (0, 0) | **0, 0** | | | rtl, sim on aa0e7cb | met |
+| route_violations (0) | **0** | | | flow, sim on 07da6bc | met |
+| setup_slack, hold_slack (>= 0 ns, slow and fast, 5 % derate) | **1.218, 0.078** | | | flow, sim on 07da6bc | met |
+
+The model rows of CI-1dd254f that finished agree with the sim of 169f75f:
+INL 0.14 to 0.39 LSB and DNL 0.19 to 0.34 LSB over the 8 typ samples, and
+INL 0.19 to 0.38 LSB for slow_cold samples 1 to 3.
+
+The project's own rows are listed in signoff/salfa.toml.
+
+| Row | typ | slow_cold | fast_hot | Bench, run |
+|---|---|---|---|---|
+| hold_to_latch (<= 3 mV) | 4.45 mV | 3.98 mV | 4.45 mV | step, dc6d047 (not met, five attempts) |
+| comparator_decision (0 wrong of +-1 mV) | **0** | **0** | **0** | comparator_tran, dc6d047 |
+| T/H gain in track (0.9 to 1.1) | **0.971** | **0.988** | **0.939** | tha, dc6d047 |
+| T/H bandwidth (>= 4 GHz) | **20.1 GHz** | **15.3 GHz** | **25.4 GHz** | tha, dc6d047 |
+| T/H THD at 968.75 MHz (<= -40 dB) | **-59.7 dB** | **-60.6 dB** | **-58.7 dB** | tha, dc6d047 |
+| codes 0 and 31 at 2x overrange, TRIM 15 and 8 (0 wrong words) | **0** | **0** | **0** | stress, dc6d047 |
+| vce_max at TRIM = 15 (<= 1.5 V) | **1.438 V** | **1.453 V** | **1.366 V** | stress, dc6d047 |
+| slow and hot (slow_cold at 85 C) | | ENOB **4.67**, code errors **0**, tap error 2.43 mV | | adc, kickback, dc6d047 |
+| encoder words (0) | **0** | **0** | **0** | encoder, sim on 1dd254f |
+| capture: held words, valid bit, outputs off (0, 0, 0) | CAPTURE_TYP | CAPTURE_SC | CAPTURE_FH | capture, sim on d7531d5 |
+| capture and cml2cmos mission current (<= 50 uA) | CAPMA_TYP | CAPMA_SC | CAPMA_FH | capture, sim on d7531d5 |
+| inl_tt, the nominal part (<= 0.6 LSB) | **0.11** | | | model, sim on 90ca300 |
+| input-referred noise (estimate, .noise) | 467 uV | 436 uV | 528 uV | noise, sim on ffead2f |
+| isrc output match (<= 0.2 %), trim step (1.5 to 1.85 %) | **0.12 %, 1.65 %** | **0.11 %, 1.65 %** | **0.18 %, 1.65 %** | isrc, dc6d047 |
+
+The drawn ladder's own configuration, signoff/ladder.toml (kind analog),
+ended SIGNOFF PASS in CI-1dd254f: zero DRC errors in the kit's deck, an LVS
+match, the extraction, the row threshold_error (the ladder alone at DC) and
+its planted fault. The planted faults of signoff/salfa.toml are the
+comparator's shared mismatch (offset_sigma), the ladder current source's
+copied drain (inl_tt), the test logic counting without the valid bit
+(logic_bench) and, in the ladder's configuration, the trunks on Metal1 (LVS).
+FAULTS_LINE The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the
+macro's pins, conditions, curves, test mode and trim procedure.
+
+![Spectrum and codes, adc bench at typical, extracted ladder](doc/spectrum_typ.png)
+
+The spectrum above is from the adc bench at typical (trim code 6, ENOB 4.71)
+in CI-1dd254f, with the extracted ladder and every other block schematic;
+`make run` makes the same plot in build/run/spectrum.png.
+
+Run time. CPU-minutes are user time of ngspice, Icarus or the flow, one
+thread a run, measured on this machine's 8 cores while other runs shared
+them; a bench's CI cost is its run count times its cost a run.
+
+| Bench | Runs in CI | CPU-minutes a run | Measured in |
+|---|---|---|---|
+| adc (with the tester's trim) | 9 | about 20 (31-33 with the test path instanced) | dc6d047, CI-1dd254f |
+| trim | 12 | 10.9 | sim on 1dd254f (10.2 without the test path) |
+| stress | 3 | about 31 | dc6d047 |
+| model | 25, and 1 for its fault | 3.9 | sim on 169f75f |
+| capture | 3 | about 15 | sim on d06a7fb |
+| step | 3 | about 15 | dc6d047 |
+| encoder | 3 | about 6 | sim on 1dd254f |
+| flow | 1 (two threads) | 34.6 | sim on 07da6bc |
+| kickback, tha, comparator (90), comparator_tran, isrc, loop, startup, noise, rtl | 111 in all | about 45 in all | dc6d047 and sims |
+
+That adds up to about 690 CPU-minutes, twice the plan's 350, and more than
+CI can afford with the test path instanced: the clean-clone run of 1dd254f
+had reached 67 minutes with about 50 left when it was stopped. Without it,
+at the 7.8 cores of useful parallel work of the last landing's CI, the run
+should take about 90 minutes; that figure is an estimate, not a measurement. The
+30-minute aim is not met. Issue "Power-up without forced steps, CI inside its
+budget" takes the run time next (R-18, R-19, R-26).
+
 
 ## Commands
 

@@ -402,6 +402,18 @@ found by hand analysis of the levels before simulation.
   Vbe, 1.74 V at 0 C, in test mode. Fix: common-base cascodes with their
   bases at VCC.
 
+- **The switched-off test path made the clocked whole-converter runs about
+  60 % slower** (clean-clone CI of 1dd254f: adc runs 31 to 33 minutes each
+  against 20 in the last landing's whole run; the trim bench, whose clock
+  is stopped, only 6.6 % slower: 10.9 against 10.2 CPU-minutes). The bleeds
+  did not cure it in the whole converter, and the CI run was heading past
+  110 minutes of its 120. The cause is not isolated. For now the top level
+  does not instance the capture and cml2cmos (signoff/pending,
+  capture_top_level); they are run in their own bench.
+- **The circuit fault's patch no longer applied** (reading of the patches
+  with `patch --dry-run` before the whole run). Cause: the patch was made
+  against ladder_isrc.spice before that file's columns were aligned. Fix:
+  the patch follows the aligned file.
 - **The encoder and capture benches ran at their print step** (encoder
   bench, 6.9 CPU-minutes at typ). Cause: ngspice bounds the time step by the
   print step when no maximum is given, 2 ps in the encoder bench. Fix: the
