@@ -203,7 +203,9 @@ every other block is its schematic.
      - The test path reads a word that changes under TCK.
      - high
      - A capture block with a holding register loaded once a TCK period.
-     - capture bench (transistors): CAPTURE_WORDS. logic_bench (the test
+     - capture bench (transistors, sim on d7531d5): 0 wrong held words over
+       7 TCK phases at every corner; the block is not instanced in the top
+       level yet (capture_top_level). logic_bench (the test
        logic around the model): thresholds 12 and 13 swapped, ramped
        slowly, give exactly one missing code (12), and 0 failures in every
        case. Planted fault tests/faults/logic_count_without_valid.patch.
@@ -259,7 +261,9 @@ every other block is its schematic.
      - high
      - A valid bit set by the first load, cml2cmos off and held low with
        TEST_EN low.
-     - capture bench: CAPTURE_VALID. logic_bench: test-mode entry with the
+     - capture bench (sim on d7531d5): valid low at the first TCK edge after
+       TEST_EN rises and set by the first load, outputs low with TEST_EN
+       low, 0 errors at every corner. logic_bench: test-mode entry with the
        missing code's word left in the register still reports the code
        missing (0 failures).
    * - R-15
@@ -326,7 +330,8 @@ every other block is its schematic.
      - A bleed of 2 to 5 uA from each such emitter node: under 0.1 mW in
        mission mode.
      - encoder bench at typ: 6.9 CPU-minutes. Project row
-       capture_mission_current (at most 50 uA): CAPTURE_MISSION.
+       capture_mission_current (at most 50 uA): 15.5, 10.6 and 34.6 uA at
+       typ, slow_cold and fast_hot (sim on d7531d5).
    * - P-6
      - The capture's clock receiver took L2 levels into a pair with its
        collectors at VCC: two Vbe (1.74 V at 0 C) on the off side in test

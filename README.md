@@ -108,8 +108,8 @@ The project's own rows are listed in signoff/salfa.toml.
 | vce_max at TRIM = 15 (<= 1.5 V) | **1.438 V** | **1.453 V** | **1.366 V** | stress, dc6d047 |
 | slow and hot (slow_cold at 85 C) | | ENOB **4.67**, code errors **0**, tap error 2.43 mV | | adc, kickback, dc6d047 |
 | encoder words (0) | **0** | **0** | **0** | encoder, sim on 1dd254f |
-| capture: held words, valid bit, outputs off (0, 0, 0) | CAPTURE_TYP | CAPTURE_SC | CAPTURE_FH | capture, sim on d7531d5 |
-| capture and cml2cmos mission current (<= 50 uA) | CAPMA_TYP | CAPMA_SC | CAPMA_FH | capture, sim on d7531d5 |
+| capture: held words, valid bit, outputs off (0, 0, 0) | **0, 0, 0** | **0, 0, 0** | **0, 0, 0** | capture, sim on d7531d5 |
+| capture and cml2cmos mission current (<= 50 uA) | **15.5 uA** | **10.6 uA** | **34.6 uA** | capture, sim on d7531d5 |
 | inl_tt, the nominal part (<= 0.6 LSB) | **0.11** | | | model, sim on 90ca300 |
 | input-referred noise (estimate, .noise) | 467 uV | 436 uV | 528 uV | noise, sim on ffead2f |
 | isrc output match (<= 0.2 %), trim step (1.5 to 1.85 %) | **0.12 %, 1.65 %** | **0.11 %, 1.65 %** | **0.18 %, 1.65 %** | isrc, dc6d047 |
@@ -121,7 +121,11 @@ its planted fault. The planted faults of signoff/salfa.toml are the
 comparator's shared mismatch (offset_sigma), the ladder current source's
 copied drain (inl_tt), the test logic counting without the valid bit
 (logic_bench) and, in the ladder's configuration, the trunks on Metal1 (LVS).
-FAULTS_LINE The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the
+On a patched copy the circuit fault gives inl_tt 0.97 LSB at typ against
+0.11 clean (sim on d7531d5), and the logic fault gives 5 failures of the
+bench (sim of a patched copy of the logic); signoff's own faults check runs
+them in the whole run, which was not completed on the final commit. The
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives the
 macro's pins, conditions, curves, test mode and trim procedure.
 
 ![Spectrum and codes, adc bench at typical, extracted ladder](doc/spectrum_typ.png)
@@ -140,7 +144,7 @@ them; a bench's CI cost is its run count times its cost a run.
 | trim | 12 | 10.9 | sim on 1dd254f (10.2 without the test path) |
 | stress | 3 | about 31 | dc6d047 |
 | model | 25, and 1 for its fault | 3.9 | sim on 169f75f |
-| capture | 3 | about 15 | sim on d06a7fb |
+| capture | 3 | about 24 | sim on d7531d5 |
 | step | 3 | about 15 | dc6d047 |
 | encoder | 3 | about 6 | sim on 1dd254f |
 | flow | 1 (two threads) | 34.6 | sim on 07da6bc |
