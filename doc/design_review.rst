@@ -360,7 +360,7 @@ every other block is its schematic.
        path instanced, had reached 67 minutes with about 50 left when it
        was stopped; the test path was taken out of the top level
        (capture_top_level) and the circuit fault aimed at a one-run row
-       (inl_tt). README, Run time: about 690 CPU-minutes by bench.
+       (inl_tt). README, Run time: about 720 CPU-minutes by bench.
    * - R-19
      - The comparator inputs saturate at every power-up until the ladder
        current is up; every whole-macro deck forces 0.25 ns steps through
@@ -415,4 +415,4 @@ every other block is its schematic.
      - One unit, the user CPU time of each run, recorded by bench.
      - .ci/run prints the user CPU time of the whole run; the README
        records this work's figures by bench as run counts times measured
-       cost (about 690 CPU-minutes).
+       cost (about 720 CPU-minutes).

@@ -150,7 +150,7 @@ them; a bench's CI cost is its run count times its cost a run.
 | flow | 1 (two threads) | 34.6 | sim on 07da6bc |
 | kickback, tha, comparator (90), comparator_tran, isrc, loop, startup, noise, rtl | 111 in all | about 45 in all | dc6d047 and sims |
 
-That adds up to about 690 CPU-minutes, twice the plan's 350, and more than
+That adds up to about 720 CPU-minutes, twice the plan's 350, and more than
 CI can afford with the test path instanced: the clean-clone run of 1dd254f
 had reached 67 minutes with about 50 left when it was stopped. Without it,
 at the 7.8 cores of useful parallel work of the last landing's CI, the run
