@@ -28,16 +28,12 @@ SALFA adc: whole converter, 64-sample coherent sine at 31/64 fs, -1 dBFS
 .param tstop = {tfirst + (nsamp + 3)/fclk}
 .include $ROOT/cells/salfa_adc.spice
 
-Vcc VCC 0 pwl(0 0 10n {vdd})
-Vdl VDDL 0 pwl(0 0 10n {vdd_logic})
-* VREF: the host's 1.2 V bandgap through 1 kohm
-Vref VREFS 0 1.2
-Rref VREFS VREF 1k
+.include $ROOT/benches/power_up.inc
 * TRIM pins from 1.2 V CMOS drivers (about 200 ohm), bit b of {trim}
-Vt3 T3S 0 pwl(0 0 10n {vdd_logic*(floor(trim/8) - 2*floor(trim/16))})
-Vt2 T2S 0 pwl(0 0 10n {vdd_logic*(floor(trim/4) - 2*floor(trim/8))})
-Vt1 T1S 0 pwl(0 0 10n {vdd_logic*(floor(trim/2) - 2*floor(trim/4))})
-Vt0 T0S 0 pwl(0 0 10n {vdd_logic*(trim - 2*floor(trim/2))})
+Vt3 T3S 0 pwl(0 0 {tsup} {vdd_logic*(floor(trim/8) - 2*floor(trim/16))})
+Vt2 T2S 0 pwl(0 0 {tsup} {vdd_logic*(floor(trim/4) - 2*floor(trim/8))})
+Vt1 T1S 0 pwl(0 0 {tsup} {vdd_logic*(floor(trim/2) - 2*floor(trim/4))})
+Vt0 T0S 0 pwl(0 0 {tsup} {vdd_logic*(trim - 2*floor(trim/2))})
 Rt3 T3S TRIM3 200
 Rt2 T2S TRIM2 200
 Rt1 T1S TRIM1 200
@@ -46,13 +42,13 @@ Rt0 T0S TRIM0 200
 * from tsin, 2 ns before the clock starts. A sine source sets no breakpoint at
 * its delay, so it starts on Vtick's: begun inside a 1 ns step, it moved the
 * input 0.25 V in one step and the run stopped (doc/failures.md).
-Vicm ICM 0 pwl(0 0 10n {vdd-0.45})
+Vicm ICM 0 pwl(0 0 {tsup} {vdd-0.45})
 Vip VIPS ICM dc 0 sin(0 {amp/2} {fin} {tsin} 0 {phdeg})
 Vin VINS ICM dc 0 sin(0 {-amp/2} {fin} {tsin} 0 {phdeg})
 Rip VIPS VINP 50
 Rin VINS VINN 50
 * clock: CM ramping with VCC, high until its first falling edge at tfall0
-Vckm CKM 0 pwl(0 0 10n {vdd-0.3})
+Vckm CKM 0 pwl(0 0 {tsup} {vdd-0.3})
 Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
 Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {tper/2-tedge} {tper})
 * breakpoint at the input's start, 2.5 ps off the clock's 5 ps grid so that no
@@ -61,15 +57,6 @@ Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {tper/2-tedge} {tp
 * truncation error.
 Vtick TICK 0 pulse(0 1m {ttick} 10p 10p 0 20p)
 Rtick TICK 0 1k
-* breakpoints every 0.25 ns for the first 100 ns, while the bias currents and
-* the latch clocks come up: ngspice restarts with a short step after each one,
-* so every latch regenerates from its balanced start as its loop gain passes 1.
-* With 1 ns steps a latch was held at its balance point and the step that let
-* it go diverged; with 0.5 ns a step diverged as the ladder current came up
-* under the saturated comparator inputs (doc/failures.md). 50 ps off the
-* supply ramp's corner at 10 ns.
-Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
-Rpu PU 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3

@@ -13,9 +13,9 @@ SALFA kickback: ladder taps under a running clock, against the stopped clock
 * (kick_top.txt), which every tap follows, the same way.
 * DC value: the taps 1 ns before the first clock edge, with the same input
 * and the clock stopped (high): the macro powers up from 0 V (supplies and
-* common modes ramp in 10 ns, transient from zero: uic) and its bias settles
-* for tpu = 500 ns before the clock starts. Comparator outputs carry 15 fF each, the encoder's
-* three gate inputs.
+* common modes ramp in 10 ns, benches/power_up.inc; transient from zero: uic)
+* and its bias settles until tpu = 500 ns, when the clock starts. Comparator
+* outputs carry 15 fF each, the encoder's three gate inputs.
 .param fclk = 2e9
 .param tedge = 30p
 .param tpu = 500n
@@ -26,32 +26,24 @@ SALFA kickback: ladder taps under a running clock, against the stopped clock
 .param vdc = 0.04375
 .param tstop = {tfall0 + (nwarm + ncount + 1)/fclk}
 
-Vcc VCC 0 pwl(0 0 10n {vdd})
-Vdl VDDL 0 pwl(0 0 10n {vdd_logic})
-Vref VREFS 0 1.2
-Rref VREFS VREF 1k
-Vt3 T3S 0 pwl(0 0 10n {vdd_logic})
+.include $ROOT/benches/power_up.inc
+Vt3 T3S 0 pwl(0 0 {tsup} {vdd_logic})
 Rt3 T3S TRIM3 200
 Rt2 TRIM2 0 200
 Rt1 TRIM1 0 200
 Rt0 TRIM0 0 200
 * DC input of 3.5 LSB, CM VCC-0.45 V, 50 ohm a side
-Vip VIPS 0 pwl(0 0 10n {vdd-0.45+vdc/2})
-Vin VINS 0 pwl(0 0 10n {vdd-0.45-vdc/2})
+Vip VIPS 0 pwl(0 0 {tsup} {vdd-0.45+vdc/2})
+Vin VINS 0 pwl(0 0 {tsup} {vdd-0.45-vdc/2})
 Rip VIPS VINP 50
 Rin VINS VINN 50
-Vckm CKM 0 pwl(0 0 10n {vdd-0.3})
+Vckm CKM 0 pwl(0 0 {tsup} {vdd-0.3})
 Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 * time-step limit of 10 ps while clocked (breakpoints on a dummy node, 2.5 ps
 * off the clock's 5 ps grid of breakpoints, so that none nearly coincide)
 Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 10p 10p 0 20p)
 Rtick TICK 0 1k
-* breakpoints every 0.25 ns for the first 100 ns: until the ladder current is
-* up every tap sits one Vbe below LA/LB and the comparator input devices
-* saturate, and with 1 ns steps a step diverged there (doc/failures.md)
-Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
-Rpu PU 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 XBIAS VCC 0 VREF VBN VBNH VCAS ILREF bias

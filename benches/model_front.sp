@@ -20,11 +20,8 @@ SALFA model front end: thresholds and T/H figures for the model
 .param tstop = {tfall0 + 2/fclk + thold + 50p}
 
 * ---- supplies, reference and trim (reset code 8)
-Vcc VCC 0 pwl(0 0 10n {vdd})
-Vdl VDDL 0 pwl(0 0 10n {vdd_logic})
-Vref VREFS 0 1.2
-Rref VREFS VREF 1k
-Vt3 T3S 0 pwl(0 0 10n {vdd_logic})
+.include $ROOT/benches/power_up.inc
+Vt3 T3S 0 pwl(0 0 {tsup} {vdd_logic})
 Rt3 T3S TRIM3 200
 Rt2 TRIM2 0 200
 Rt1 TRIM1 0 200
@@ -34,7 +31,7 @@ Rt0 TRIM0 0 200
 * The source is the sum of three parts: one ramp up and one down through
 * every threshold (5 mV/ns), a 10 mV step at mid-scale for the track
 * bandwidth, and a 1 GHz sine that crosses zero 40 ps after each falling edge.
-Vcm VCM 0 pwl(0 0 10n {vdd-0.45})
+Vcm VCM 0 pwl(0 0 {tsup} {vdd-0.45})
 Vramp NR VCM pwl(0 0 {tr0-10n} 0 {tr0-5n} {-vspan/4} {tr0} {-vspan/4}
 + {tr0+tramp} {vspan/4} {tr0+2*tramp} {-vspan/4} {tr0+2*tramp+2n} 0)
 Vstp NS NR pulse(0 {vstep/2} {tstep} {trise} {trise} 3n 1)
@@ -44,16 +41,13 @@ Rip NP1 VINP 50
 Rin NN1 VINN 50
 
 * ---- clock: high (T/H tracks) until tfall0, then three falling edges
-Vckm CKM 0 pwl(0 0 10n {vdd-0.3})
+Vckm CKM 0 pwl(0 0 {tsup} {vdd-0.3})
 Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 
 * ---- time-step limits
-* 0.25 ns through the power-up, as every macro power-up deck (benches/adc.sp)
-Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
-Rpu PU 0 1k
 * 1 ps for 0.1 ns after the step (benches/tha.sp: left to the truncation
 * error, the solver stepped up to 23 ps through the response). Every corner
 * of a pulse is a breakpoint, and each costs about three time points: this

@@ -4,8 +4,8 @@ SALFA step: hold-to-latch error of T/H, ladder and preamps, alternating full-sca
 * ------------------------------------------------------------------------------
 * Bias, ladder_isrc, clkbuf, tha, ladder and the 31 comparators on transistors,
 * as in the kickback bench. The macro powers up from 0 V (supplies and common
-* modes ramp in 10 ns, transient from zero with uic) and its bias settles with
-* the clock stopped high (track).
+* modes ramp in 10 ns, benches/power_up.inc; transient from zero with uic) and
+* its bias settles with the clock stopped high (track).
 *
 * Figure hold_error_mv (scripts/step_post.py). Before the clock starts, the
 * differential input ramps slowly from -vramp to +vramp and back. This gives
@@ -50,11 +50,8 @@ SALFA step: hold-to-latch error of T/H, ladder and preamps, alternating full-sca
 .param tstop  = {tfall0 + (nwarm + ncount + 1)/fclk}
 
 * ---- supplies, reference, trim code 8
-Vcc VCC 0 pwl(0 0 10n {vdd})
-Vdl VDDL 0 pwl(0 0 10n {vdd_logic})
-Vref VREFS 0 1.2
-Rref VREFS VREF 1k
-Vt3 T3S 0 pwl(0 0 10n {vdd_logic})
+.include $ROOT/benches/power_up.inc
+Vt3 T3S 0 pwl(0 0 {tsup} {vdd_logic})
 Rt3 T3S TRIM3 200
 Rt2 TRIM2 0 200
 Rt1 TRIM1 0 200
@@ -62,7 +59,7 @@ Rt0 TRIM0 0 200
 
 * ---- input, CM VCC-0.45 V, 50 ohm a side
 * slow ramp source, then the alternating steps from a pulse source in series
-Vicm ICM 0 pwl(0 0 10n {vdd-0.45})
+Vicm ICM 0 pwl(0 0 {tsup} {vdd-0.45})
 Vipr VP1 ICM pwl(0 {-vramp/2} {tr0} {-vramp/2} {tr1} {vramp/2} {tr2} {vramp/2} {tr3} {-vramp/2} {tr4} {-vramp/2} {tr4+1n} {-vstep/2})
 Vinr VN1 ICM pwl(0 {vramp/2} {tr0} {vramp/2} {tr1} {-vramp/2} {tr2} {-vramp/2} {tr3} {vramp/2} {tr4} {vramp/2} {tr4+1n} {vstep/2})
 Vips VIPS VP1 pulse(0 {vstep} {tin0} {tin} {tin} {1/fclk-tin} {2/fclk})
@@ -71,7 +68,7 @@ Rip VIPS VINP 50
 Rin VINS VINN 50
 
 * ---- clock, CML 400 mVppd through 50 ohm, high until tfall0
-Vckm CKM 0 pwl(0 0 10n {vdd-0.3})
+Vckm CKM 0 pwl(0 0 {tsup} {vdd-0.3})
 Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Rckp CKPS CLKP 50
@@ -88,11 +85,6 @@ Vtdn TICKD 0 pulse(0 1m {tr2} 45p 45p 10p 100p {tramp/100p})
 Rtdn TICKD 0 1k
 Vtick TICK 0 pulse(0 1m {tfall0-2n+2.5p} 9p 9p 1p 20p)
 Rtick TICK 0 1k
-* breakpoints every 0.25 ns for the first 100 ns: until the ladder current is
-* up every tap sits one Vbe below LA/LB and the comparator input devices
-* saturate, and with 1 ns steps a step diverged there (doc/failures.md)
-Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
-Rpu PU 0 1k
 
 * ---- macro front end
 XBIAS VCC 0 VREF VBN VBNH VCAS ILREF bias

@@ -72,6 +72,17 @@ XRMN    VCC MN GND rppd w=1u l=2.3u
 * below 0.5, so the master keeps no state of its own.
 XRBL    MLE GND GND rhigh w=0.5u l=24u      ; about 70 kohm
 
+* data pair and slave bleeds
+* The same bleed on the other three pair emitters, so that no pair of the
+* latch sits at zero current with its emitter floating: with the clock
+* stopped high (every power-up) MDE and SLE floated, and ngspice's Newton
+* steps stopped there with the npn13G2 self-heating NaN (doc/failures.md).
+* 15 to 35 uA against the 450 and 570 uA tails: a held latch moves 16 mV of
+* its 0.3 V swing at most.
+XRBD    MDE GND GND rhigh w=0.5u l=24u      ; about 70 kohm
+XRBSD   SDE GND GND rhigh w=0.5u l=24u
+XRBSL   SLE GND GND rhigh w=0.5u l=24u
+
 * ---- slave latch, transparent while CK is high -------------------------------
 XQSD1   QN MP SDE GND npn13G2 Nx=1
 XQSD2   QP MN SDE GND npn13G2 Nx=1

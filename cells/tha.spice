@@ -100,9 +100,13 @@ XMT3B   E3B VBNO GND GND sg13_lv_nmos w=650u l=0.5u ng=130 as=97.5p ad=97.5p ps=
 * The output tails take a filtered copy of VBN, because VBN dips up to 4 mV at
 * each clock edge and moved these 13 mA by about 2 %. The edges at E3 also kick
 * VBNO through the tails' gate-drain capacitance; with 4 pF VBNO sat 0.26 to
-* 0.45 mV low while clocked and lifted every tap 1.2 to 2.6 mV.
-XRVBO   VBN VBNO GND rppd w=1u l=7.4u    ; 1.9 kohm
-XCVBO   VBNO GND cap_cmim w=116u l=116u  ; 20 pF: 38 ns
+* 0.45 mV low while clocked and lifted every tap 1.2 to 2.6 mV. Through
+* 1.9 kohm (38 ns) the tails came up 38 ns after every other tail at power-up,
+* LA/LB sat at VCC meanwhile and the comparator inputs saturated, which
+* stopped runs (review R-19); the mean shift that the kicks leave on VBNO
+* scales with R, and the ripple left at 2 GHz is 1/48 of VBN's.
+XRVBO   VBN VBNO GND rppd w=10u l=7.4u   ; 190 ohm
+XCVBO   VBNO GND cap_cmim w=116u l=116u  ; 20 pF: 3.8 ns
 XQ4A    LA VCAS K3A GND npn13G2 Nx=8     ; common base: Q3's Vce near 1 V, H isolated from the ladder
 XQ4B    LB VCAS K3B GND npn13G2 Nx=8
 XRLA    VCC LA GND rppd w=12u l=2.04u    ; RL 50 ohm: 0.325 V at 6.5 mA, 0.05 V more at 2*IL

@@ -368,8 +368,15 @@ every other block is its schematic.
      - medium
      - Sequence or clamp so that the inputs stay out of saturation; then
        drop the forced steps.
-     - Open (issue "Power-up without forced steps"). The model bench forces
-       them too: 1818 of its 2494 time points.
+     - In part (this work, doc/failures.md): the T/H's output tails lagged
+       every other tail by 38 ns (VBNO through 1.9 kohm), which held LA/LB
+       at VCC; VBNO now follows VBN within 3.8 ns (190 ohm), and the
+       comparators' floating pair emitters have bleeds. The adc, kickback,
+       step, model and trim decks have no forced steps (one include,
+       benches/power_up.inc), and the command benches run a stopped deck
+       again at a 0.5 then 0.25 ns step bound and say so. Open: the stress
+       deck keeps its forced steps, and the inputs still saturate while the
+       ladder current comes up.
    * - R-20
      - hold_to_latch stays 1.5 mV over its row; the end comparators' 2 mV
        is not isolated.
@@ -383,8 +390,12 @@ every other block is its schematic.
      - low
      - Generate the probe into build/, one shared include, one ngspice
        helper, the house style.
-     - clkbuf.spice and bias.spice are in the house style (this work). The
-       rest is open (issue "Power-up without forced steps").
+     - clkbuf.spice and bias.spice are in the house style. The whole-macro
+       decks take their supplies from benches/power_up.inc, and adc_bench,
+       trim_bench and model_bench share one ngspice call
+       (salfa_meas.run_ngspice, tests/test_run_ngspice.py). Open (issue
+       "Power-up without forced steps"): the generated probe, the stress
+       deck's own supplies, the isrc law.
    * - R-22
      - The kickback bench tries one DC input, which is not the worst.
      - high
@@ -396,7 +407,8 @@ every other block is its schematic.
      - high
      - Count edges after five time constants of the slowest bias node, or
        make those nodes settle within a short warm-up.
-     - Open (issue "The ladder's settling met").
+     - Open (issue "The ladder's settling met"). VBNO now settles with
+       3.8 ns instead of 38 ns (R-19); the bench still counts from 1.5 ns.
    * - R-24
      - Two of the three fix directions for R-17 fail at the worst case.
      - medium

@@ -12,7 +12,6 @@ enob and code_errors; exits 1 when a simulation or a measurement fails.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -69,16 +68,9 @@ def main():
         return 1
 
     # conversion at the corner
-    Path("adc.sp").write_text(adc_deck(header, netlist, code, os.environ.get("SIGNOFF_FCLK")))
-    res = subprocess.run(["ngspice", "-b", "adc.sp"], capture_output=True, text=True)
-    Path("adc.log").write_text(res.stdout + res.stderr)
-    stopped = re.search(r"timestep too small|simulation\(s\) aborted|^\s*error", res.stdout + res.stderr,
-                        flags=re.M | re.I)
-    if res.returncode != 0 or stopped:
-        print("adc_bench: ngspice failed on adc.sp (see adc.log)", file=sys.stderr)
-        return 1
     try:
-        power = power_mw(res.stdout)
+        out = m.run_ngspice("adc", adc_deck(header, netlist, code, os.environ.get("SIGNOFF_FCLK")))
+        power = power_mw(out)
         result = adc_post.measure(folder)
     except m.MeasureError as exc:
         print(f"adc_bench: {exc}", file=sys.stderr)

@@ -42,21 +42,11 @@ def front_deck(header, netlist):
     """benches/model_front.sp under the corner's header; the header's
     parameters are given again after the deck's own, as signoff does."""
     title, body = DECK.read_text().split("\n", 1)
-    body = body.rstrip()
+    body = body.replace("$ROOT", str(ROOT)).rstrip()
     if not body.lower().endswith(".end"):
         raise m.MeasureError(f"{DECK} does not end with .end")
     params = "\n".join(ln for ln in header.splitlines() if ln.strip().lower().startswith(".param"))
     return f"{title}\n{header}\n.include {netlist}\n{body[:-4]}{params}\n.end\n"
-
-
-def run_spice(name, text):
-    Path(name + ".sp").write_text(text)
-    res = subprocess.run(["ngspice", "-b", name + ".sp"], capture_output=True, text=True)
-    Path(name + ".log").write_text(res.stdout + res.stderr)
-    stopped = re.search(r"timestep too small|simulation\(s\) aborted|^\s*error", res.stdout + res.stderr,
-                        flags=re.M | re.I)
-    if res.returncode != 0 or stopped:
-        raise m.MeasureError(f"ngspice failed on {name}.sp (see {name}.log)")
 
 
 def at_tester(env):
@@ -112,7 +102,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
-        run_spice("front", front_deck(header, netlist))
+        m.run_ngspice("front", front_deck(header, netlist))
         front = model_front.measure(".")
         thresholds = front["thresholds"]
 

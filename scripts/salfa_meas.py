@@ -16,6 +16,9 @@ Definitions follow the architecture plan (section ENOB):
 from __future__ import annotations
 
 import os
+import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -194,6 +197,67 @@ def worst_max(values):
         raise MeasureError("no values to pick a worst from")
     i = int(np.argmax(values))
     return float(values[i]), i
+
+
+# ---------------------------------------------------------------- simulation
+
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error", re.M | re.I)
+TRAN_TMAX = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)1n(\s+uic\s*)$", re.M | re.I)
+RETRY_TMAX = ("0.5n", "0.25n")
+
+
+def run_ngspice(name, text, retry=True):
+    """Write NAME.sp, run ngspice on it in batch mode in the current folder,
+    keep its output in NAME.log and return that output. The command benches
+    (adc, trim, model) share this call.
+
+    ngspice stops at random in the macro's runs ("timestep too small" after
+    the npn13G2 self-heating NaN, doc/failures.md): which run stops changes
+    with any change of the step sequence. A run that stops so, and whose
+    transient bounds its step at 1 ns, is run again from the start with the
+    bound at 0.5 ns (NAME_retry1.sp), and if that stops too, at 0.25 ns
+    (NAME_retry2.sp); the output of the run that completes is returned, and
+    a note on stderr says which. A non-zero exit, a stop of the last retry or
+    of a deck without that bound, or any line that starts with 'Error'
+    raises MeasureError."""
+    out = _ngspice(name, text)
+    if not STOPPED.search(out):
+        return out
+    if not (retry and "timestep too small" in out.lower() and TRAN_TMAX.search(text)):
+        raise MeasureError(f"ngspice failed on {name}.sp (see {name}.log)")
+    stops = [f"{name}.sp {_stop_time(out)}"]
+    for k, bound in enumerate(RETRY_TMAX, 1):
+        again = f"{name}_retry{k}"
+        out = _ngspice(again, TRAN_TMAX.sub(rf"\g<1>{bound}\g<2>", text, count=1))
+        if not STOPPED.search(out):
+            print(f"note: ngspice stopped (timestep too small): {'; '.join(stops)}; {again}.sp, "
+                  f"the same deck with its step bounded at {bound}, completed and gives the figures",
+                  file=sys.stderr)
+            return out
+        if "timestep too small" not in out.lower():
+            break
+        stops.append(f"{again}.sp {_stop_time(out)}")
+    raise MeasureError(f"ngspice failed on {name}.sp and its retries (see {name}*.log)")
+
+
+def _stop_time(out):
+    at = re.search(r"timestep too small;\s*time\s*=\s*([-+0-9.eE]+)", out, flags=re.I)
+    return f"at {float(at.group(1)) * 1e9:.2f} ns" if at else "in its transient"
+
+
+def _ngspice(name, text):
+    Path(name + ".sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    res = subprocess.run(["ngspice", "-b", name + ".sp"], capture_output=True, text=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    # the run's cost, for the README's record of CPU-minutes by bench
+    print(f"note: ngspice on {name}.sp took {used:.1f} s of user CPU time", file=sys.stderr)
+    out = res.stdout + res.stderr
+    Path(name + ".log").write_text(out)
+    if res.returncode != 0:
+        # a stop is told apart from other failures by its text
+        out += "\nError: ngspice exited with status %d\n" % res.returncode
+    return out
 
 
 # ---------------------------------------------------------------- post scripts

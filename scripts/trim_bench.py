@@ -25,11 +25,14 @@ simulation fails or a threshold is not found.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import salfa_meas as m  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
+POWER_UP_INC = ROOT / "benches" / "power_up.inc"
 FS_V = 0.4
 LSB_V = 0.0125
 RESET_CODE = 8
@@ -45,8 +48,16 @@ SETTLE_CODE_NS = 50    # a TRIM step settles well inside this (a small change of
 WINDOW_NS = 2 * SETTLE_NS + 2 * RAMP_NS + 1 + 9 + SETTLE_CODE_NS
 
 
-class TrimError(Exception):
+class TrimError(m.MeasureError):
     pass
+
+
+def supply_ramp_ns():
+    """tsup of benches/power_up.inc, the supplies' ramp time, in ns."""
+    found = re.search(r"^\.param\s+tsup\s*=\s*([0-9.]+)n\s*$", POWER_UP_INC.read_text(), flags=re.M)
+    if not found:
+        raise TrimError(f"{POWER_UP_INC} sets no tsup in ns")
+    return float(found.group(1))
 
 
 def with_conditions(header, temp, vdd, vdd_logic):
@@ -77,8 +88,9 @@ def schedule(codes):
 def deck(header, netlist, codes, vdd, vdd_logic):
     """A deck that prints fs_<code> for each code, from slow input ramps.
 
-    The macro powers up from 0 V (VCC and VDDL ramp in 10 ns, transient from
-    zero: uic) with the clock stopped high, so the T/H tracks. After
+    The macro powers up from 0 V (VCC and VDDL ramp as benches/power_up.inc
+    sets, transient from zero: uic) with the clock stopped high, so the T/H
+    tracks. After
     POWER_UP_NS, for each code in turn, the differential input rests at the
     low end of the first window, ramps through it in RAMP_NS, steps to the
     second window and ramps through that: 1 mV/ns, slow enough that the T/H,
@@ -94,6 +106,7 @@ def deck(header, netlist, codes, vdd, vdd_logic):
     one such run stopped in its power-up (slow_cold at 85 C, sample 3).
     """
     starts = schedule(codes)
+    tsup = supply_ramp_ns()
     t_end = starts[-1] + WINDOW_NS
     lo1, hi1 = (v / 2 for v in SWEEP_LO)
     lo2, hi2 = (v / 2 for v in SWEEP_HI)
@@ -104,7 +117,7 @@ def deck(header, netlist, codes, vdd, vdd_logic):
                 (s + 2 * SETTLE_NS + 2 * RAMP_NS + 1, hi2), (s + WINDOW_NS - 1, lo1)]
     bits = []
     for b in range(4):
-        pts = [(0, 0.0), (10, vdd_logic if (codes[0] >> b) & 1 else 0.0)]
+        pts = [(0, 0.0), (tsup, vdd_logic if (codes[0] >> b) & 1 else 0.0)]
         for k in range(1, len(codes)):
             t = starts[k] - SETTLE_CODE_NS
             pts += [(t - 1, vdd_logic if (codes[k - 1] >> b) & 1 else 0.0),
@@ -128,10 +141,7 @@ def deck(header, netlist, codes, vdd, vdd_logic):
 {header}
 .include {netlist}
 .include {ROOT}/cells/salfa_adc.spice
-Vcc VCC 0 pwl(0 0 10n {vdd:g})
-Vdl VDDL 0 pwl(0 0 10n {vdd_logic:g})
-Vref VREFS 0 1.2
-Rref VREFS VREF 1k
+.include {POWER_UP_INC}
 * TRIM pins from 1.2 V CMOS drivers, stepping through the codes {codes}
 Vt3 T3S 0 pwl({pwl(bits[3])})
 Vt2 T2S 0 pwl({pwl(bits[2])})
@@ -142,21 +152,14 @@ Rt2 T2S TRIM2 200
 Rt1 T1S TRIM1 200
 Rt0 T0S TRIM0 200
 * input: CM VCC-0.45 V (following the supply ramp), differential 2*Vdp, 50 ohm a side
-Vcm VCM 0 pwl(0 0 10n {vdd - 0.45:g})
+Vcm VCM 0 pwl(0 0 {tsup:g}n {vdd - 0.45:g})
 Vdp NP1 VCM pwl({pwl(vin)})
 Edn NN1 VCM NP1 VCM -1
 Rip NP1 VINP 50
 Rin NN1 VINN 50
 * clock stopped high (the T/H tracks), CML around VCC-0.3 V
-Vckp CLKP 0 pwl(0 0 10n {vdd - 0.2:g})
-Vckn CLKN 0 pwl(0 0 10n {vdd - 0.4:g})
-* breakpoints every 0.25 ns while the bias currents and the latch clocks come up,
-* so that every latch regenerates from its balanced start (benches/adc.sp). Until
-* the ladder current is up, every tap sits one Vbe below LA/LB and the comparator
-* input devices saturate (Vbc up to +0.32 V); with 0.5 ns a step diverged there
-* (fast_hot sample 3, 26.8 ns).
-Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
-Rpu PU 0 1k
+Vckp CLKP 0 pwl(0 0 {tsup:g}n {vdd - 0.2:g})
+Vckn CLKN 0 pwl(0 0 {tsup:g}n {vdd - 0.4:g})
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 + DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 salfa_adc
 .options method=gear reltol=1e-4 klu
@@ -170,19 +173,17 @@ XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 
 def run(name, text):
     """Run one deck with ngspice in batch mode; return {code: FS in V}."""
-    path = Path(name + ".sp")
-    path.write_text(text)
-    res = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-    Path(name + ".log").write_text(res.stdout + res.stderr)
-    if res.returncode != 0 or "error" in res.stderr.lower() and "fatal" in res.stderr.lower():
-        raise TrimError(f"ngspice failed on {path} (see {name}.log)")
+    try:
+        out = m.run_ngspice(name, text)
+    except m.MeasureError as exc:
+        raise TrimError(str(exc)) from exc
     found = {}
-    for line in (res.stdout + "\n" + res.stderr).splitlines():
+    for line in out.splitlines():
         if "failed" in line and "meas" in line:
-            raise TrimError(f"{path}: a threshold was not found: {line.strip()}")
-        m = re.match(r"\s*fs_(\d+)\s*=\s*([-+0-9.eE]+)", line)
-        if m:
-            found[int(m.group(1))] = float(m.group(2))
+            raise TrimError(f"{name}.sp: a threshold was not found: {line.strip()}")
+        m_fs = re.match(r"\s*fs_(\d+)\s*=\s*([-+0-9.eE]+)", line)
+        if m_fs:
+            found[int(m_fs.group(1))] = float(m_fs.group(2))
     return found
 
 

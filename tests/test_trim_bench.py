@@ -67,7 +67,7 @@ def test_deck_steps_the_trim_pins_through_the_codes():
     line0 = next(l for l in text.splitlines() if l.startswith("Vt0 "))
     assert f"{t_switch - 1:g}n 0 {t_switch:g}n 1.2" in line0
     line3 = next(l for l in text.splitlines() if l.startswith("Vt3 "))
-    assert "0n 0 10n 1.2" in line3 and f"{t_switch:g}n 1.2" in line3
+    assert f"0n 0 {tb.supply_ramp_ns():g}n 1.2" in line3 and f"{t_switch:g}n 1.2" in line3
     assert "print fs_8" in text and "print fs_11" in text
     assert " uic" in text and ".temp 85" in text
 
@@ -79,7 +79,7 @@ def test_failed_measure_is_an_error(monkeypatch, tmp_path):
         returncode = 0
         stdout = "Error: measure  th1  when : out of interval\n meas dc th1 when d1=0 failed!\n"
         stderr = ""
-    monkeypatch.setattr(tb.subprocess, "run", lambda *a, **k: Res())
+    monkeypatch.setattr(tb.m.subprocess, "run", lambda *a, **k: Res())
     with pytest.raises(tb.TrimError):
         tb.run("x", "deck")
 
@@ -91,7 +91,7 @@ def test_values_are_read(monkeypatch, tmp_path):
         returncode = 0
         stdout = "fs_8 = 4.012e-01\nfs_9 = 4.05e-01\n"
         stderr = ""
-    monkeypatch.setattr(tb.subprocess, "run", lambda *a, **k: Res())
+    monkeypatch.setattr(tb.m.subprocess, "run", lambda *a, **k: Res())
     assert tb.run("x", "deck") == {8: pytest.approx(0.4012), 9: pytest.approx(0.405)}
 
 
@@ -100,3 +100,22 @@ def test_outside_signoff_it_fails_with_a_message():
     res = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_bench.py")],
                          capture_output=True, text=True, env=env)
     assert res.returncode != 0 and "SIGNOFF_HEADER" in res.stderr
+
+
+def test_the_supply_ramp_comes_from_the_shared_power_up():
+    assert tb.supply_ramp_ns() == 10
+    text = tb.deck(HEADER, "cells.spice", [8], 2.5, 1.2)
+    assert f".include {tb.POWER_UP_INC}" in text
+    assert "Vpu" not in text
+
+
+def test_a_stopped_transient_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+
+    class Res:
+        returncode = 0
+        stdout = "doAnalyses: TRAN:  Timestep too small; time = 1.03e-08\ntran simulation(s) aborted\n"
+        stderr = ""
+    monkeypatch.setattr(tb.m.subprocess, "run", lambda *a, **k: Res())
+    with pytest.raises(tb.TrimError):
+        tb.run("x", "deck")

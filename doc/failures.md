@@ -209,6 +209,49 @@ found by hand analysis of the levels before simulation.
   run time, and the saturated inputs at power-up remain: a circuit that
   keeps the comparator inputs out of saturation until the ladder current
   is up is the follow-up.
+- **A trim run stopped with the forced steps in place** (CI of 98e1660: trim,
+  fast_hot sample 4, corner run at 85 C, 22.44 ns, the self-heating NaN,
+  ngspice naming the encoder's XQS4_CN). Without the forced steps the same
+  run stopped at 10.40 ns, and 6 of the model bench's 25 runs stopped
+  between 10.2 and 37.1 ns (five at fast_hot, and typ). The device that
+  ngspice names is the first of its instance list that fails the test, the
+  last in the netlist, so it says nothing of the cause: with the encoder's
+  self-heating off the name moved to comparator 31's XQSC2, with that off
+  to XQSL2 and XQML2, at the same time to the picosecond. What did not help:
+  steps bounded at 0.1 ns, gmin 1e-10, trtol 1 (10.29, 10.35, 22.0 ns);
+  XNR's gate (loop CAS) through 19 kohm and 2 pF so that VCAS would come
+  down later (the largest input Vbc stayed +0.62 V); supply ramps of 50 to
+  200 ns without forced steps (stops at 45, 79, 137 and 143 ns, each at
+  VCC 1.8 to 2.1 V). Cause, from the run stopped at 137 ns (model deck,
+  fast_hot, 200 ns ramp): every tail was coming up except the T/H's output
+  tails, whose gate VBNO followed VBN through 1.9 kohm and 20 pF (38 ns) and
+  sat at 0.135 V against VBN's 0.255 V, so LA/LB sat at VCC, every tap one
+  Vbe below, and the comparator inputs were saturated (Vbc +0.46 V) while
+  the ladder current came up. Fix: VBNO through 190 ohm (3.8 ns; cells/
+  tha.spice gives the reasons), and the forced steps are gone from the adc,
+  kickback, step, model and trim decks, which take their supplies from one
+  include (benches/power_up.inc). Of ten runs that stopped without the
+  forced steps, eight then completed (model fast_hot samples 2, 4, 5, 7, 8,
+  trim fast_hot samples 2, 3, 4). Two still stopped: the model deck at typ at
+  402.03 ns, 27 ps into its 10 mV input step, and trim fast_hot sample 1 at
+  29.8 ns. With every npn13G2 of the comparators, and only of them, run
+  without self-heating, both completed. With it off only in the cascodes,
+  only in the master data pairs or only in the master latch pairs, the typ
+  run still stopped at the same picosecond, while the trim run completed
+  with the first two: the stops are not one device's. Both had comparator
+  pair emitters floating at zero current: with the clock stopped high the
+  master data pair's emitter MDE and the slave latch pair's SLE had no path
+  but their off clock device (the kit's model notes that npn13G2 can stall
+  at zero current; the encoder's flip-flops have keep-alives on every such
+  node, the comparator had one on MLE only). With the MLE bleed on MDE, SDE
+  and SLE too, both runs completed. The comparator keeps those bleeds. The
+  command benches (adc, trim, model) also run a deck that stops so again
+  with its step bounded at 0.5 ns and then 0.25 ns (scripts/salfa_meas.py,
+  run_ngspice), and say so in the run's log: trim fast_hot sample 1 without
+  the bleeds stopped at 29.79 ns and completed at 0.5 ns with the figures of
+  the other runs of that sample. The stress
+  deck keeps its forced steps (its 10 ns ramp at 2.625 V is its case, and
+  a deck bench has no retry).
 - **A front-end-only trim deck stopped** (trim, slow_cold at 85 C, sample 3,
   36.3 ns, naming comparator 31's XQSC2). The bench stays on the whole
   macro, which ran the same case through. It was no faster.

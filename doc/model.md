@@ -134,7 +134,11 @@ bench's aperture delay of 39.9 ps. The ramps read the thresholds up to
 13 mV apart at slow_cold (3.9 mV at typical), so that corner's thresholds
 rest on the cancellation between the two directions.
 
-One run takes 3.9 CPU-minutes (the 25 runs took 5831 s of user time).
-That is over the budget of 3 CPU-minutes a run. The power-up's forced
-0.25 ns steps through its first 100 ns make 1818 of the run's 2494 time
-points at typical.
+One run took 3.9 CPU-minutes (the 25 runs took 5831 s of user time),
+over the budget of 3 CPU-minutes a run: the power-up's forced 0.25 ns
+steps through its first 100 ns made 1818 of the run's 2494 time points at
+typical. The forced steps are gone (doc/failures.md, review R-19): in a sim
+of the model bench at fast_hot on the commit that removed them, the front
+end's ngspice run took 115 to 119 s of user time with mismatch and 47 s
+without (each run's command.log gives its own, from
+scripts/salfa_meas.py).
