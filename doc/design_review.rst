@@ -319,9 +319,11 @@ every other block is its schematic.
        clocked (the edges at E3 kick it through the tails' gate-drain
        capacitance), which lifted every tap 1.2 to 2.6 mV.
      - medium
-     - VBNO's filter capacitor from 4 to 20 pF.
+     - VBNO's filter capacitor from 4 to 20 pF; later its resistor from
+       1.9 kohm to 190 ohm (R-19), since the mean shift scales with R.
      - ladder_settle (kickback bench): the clocked offset fell to 0.9 to
-       1.6 mV; the worst tap 1.55, 2.96 and 3.38 mV (pending).
+       1.6 mV; the worst tap 1.55, 2.96 and 3.38 mV, and 1.60, 2.29 and
+       3.70 mV after the resistor's change (CI-f134944; pending).
    * - P-5
      - With TEST_EN low, the capture's pairs whose bases CKF and DP/DN
        toggle had floating emitters, which doubled the encoder bench's run
@@ -356,11 +358,13 @@ every other block is its schematic.
      - Per-run cost first (power-up without forced steps, one stress sweep,
        cheap model runs), at most 350 CPU-minutes and 60 minutes on 8 cores.
      - Open: the issue after it ("Power-up without forced steps, CI inside
-       its budget"). This work: the clean-clone CI of 1dd254f, with the test
-       path instanced, had reached 67 minutes with about 50 left when it
-       was stopped; the test path was taken out of the top level
+       its budget"). The test path is out of the top level
        (capture_top_level) and the circuit fault aimed at a one-run row
-       (inl_tt). README, Run time: about 720 CPU-minutes by bench.
+       (inl_tt). Without the forced steps (R-19) the model's runs cost half
+       and the trim's a third; the clean-clone CI of f134944 took 99 minutes
+       of make test and 655 CPU-minutes in all (README, Run time, by bench).
+       The project rows whose runs take longest now come first in
+       signoff/salfa.toml, since signoff starts the runs in row order.
    * - R-19
      - The comparator inputs saturate at every power-up until the ladder
        current is up; every whole-macro deck forces 0.25 ns steps through
@@ -425,6 +429,7 @@ every other block is its schematic.
      - The simulation budget mixed two units.
      - low
      - One unit, the user CPU time of each run, recorded by bench.
-     - .ci/run prints the user CPU time of the whole run; the README
-       records this work's figures by bench as run counts times measured
-       cost (about 720 CPU-minutes).
+     - .ci/run prints the user CPU time of the whole run (655 minutes in
+       the clean-clone CI of f134944); the adc, trim and model benches print
+       ngspice's user time of each run into its log, and the README records
+       CPU-minutes by bench from that run.

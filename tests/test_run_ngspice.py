@@ -57,44 +57,33 @@ def test_a_second_stop_is_run_with_a_quarter(monkeypatch, tmp_path, capsys):
     assert "x_retry1.sp at 590.00 ns" in note and "x_retry2.sp" in note
 
 
-def test_three_stops_fail(monkeypatch, tmp_path):
+def failing_calls(monkeypatch, tmp_path, *results, deck=DECK):
+    """Run run_ngspice against the given ngspice results; it must raise
+    MeasureError. Returns how many decks it ran."""
     monkeypatch.chdir(tmp_path)
-    fake = Fake((1, STOP), (1, STOP), (1, STOP))
+    fake = Fake(*results)
     monkeypatch.setattr(m.subprocess, "run", fake)
-    with pytest.raises(m.MeasureError, match="retries"):
-        m.run_ngspice("x", DECK)
-    assert len(fake.decks) == 3
+    with pytest.raises(m.MeasureError):
+        m.run_ngspice("x", deck)
+    return len(fake.decks)
+
+
+def test_three_stops_fail(monkeypatch, tmp_path):
+    assert failing_calls(monkeypatch, tmp_path, (1, STOP), (1, STOP), (1, STOP)) == 3
 
 
 def test_a_retry_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
-    fake = Fake((1, STOP), (1, "Error: no such vector fs_8\n"))
-    monkeypatch.setattr(m.subprocess, "run", fake)
-    with pytest.raises(m.MeasureError):
-        m.run_ngspice("x", DECK)
-    assert len(fake.decks) == 2
+    assert failing_calls(monkeypatch, tmp_path, (1, STOP), (1, "Error: no such vector fs_8\n")) == 2
 
 
 def test_another_error_is_not_run_again(monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
-    fake = Fake((0, "Error: unknown subckt: xbias\n"))
-    monkeypatch.setattr(m.subprocess, "run", fake)
-    with pytest.raises(m.MeasureError):
-        m.run_ngspice("x", DECK)
-    assert len(fake.decks) == 1
+    assert failing_calls(monkeypatch, tmp_path, (0, "Error: unknown subckt: xbias\n")) == 1
 
 
 def test_a_non_zero_exit_fails(monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(m.subprocess, "run", Fake((1, "fs_8 = 0.4\n")))
-    with pytest.raises(m.MeasureError):
-        m.run_ngspice("x", DECK)
+    assert failing_calls(monkeypatch, tmp_path, (1, "fs_8 = 0.4\n")) == 1
 
 
 def test_a_deck_without_the_1ns_bound_is_not_run_again(monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
-    fake = Fake((1, STOP))
-    monkeypatch.setattr(m.subprocess, "run", fake)
-    with pytest.raises(m.MeasureError):
-        m.run_ngspice("x", DECK.replace(" 1n uic", " 10p uic"))
-    assert len(fake.decks) == 1
+    deck = DECK.replace(" 1n uic", " 10p uic")
+    assert failing_calls(monkeypatch, tmp_path, (1, STOP), deck=deck) == 1

@@ -72,26 +72,25 @@ def test_deck_steps_the_trim_pins_through_the_codes():
     assert " uic" in text and ".temp 85" in text
 
 
-def test_failed_measure_is_an_error(monkeypatch, tmp_path):
+def ngspice_prints(monkeypatch, tmp_path, stdout):
+    """ngspice stand-in that prints stdout and exits 0, in a scratch folder."""
     monkeypatch.chdir(tmp_path)
 
     class Res:
         returncode = 0
-        stdout = "Error: measure  th1  when : out of interval\n meas dc th1 when d1=0 failed!\n"
         stderr = ""
+    Res.stdout = stdout
     monkeypatch.setattr(tb.m.subprocess, "run", lambda *a, **k: Res())
+
+
+def test_failed_measure_is_an_error(monkeypatch, tmp_path):
+    ngspice_prints(monkeypatch, tmp_path, "Error: measure  th1  when : out of interval\n meas dc th1 when d1=0 failed!\n")
     with pytest.raises(tb.TrimError):
         tb.run("x", "deck")
 
 
 def test_values_are_read(monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
-
-    class Res:
-        returncode = 0
-        stdout = "fs_8 = 4.012e-01\nfs_9 = 4.05e-01\n"
-        stderr = ""
-    monkeypatch.setattr(tb.m.subprocess, "run", lambda *a, **k: Res())
+    ngspice_prints(monkeypatch, tmp_path, "fs_8 = 4.012e-01\nfs_9 = 4.05e-01\n")
     assert tb.run("x", "deck") == {8: pytest.approx(0.4012), 9: pytest.approx(0.405)}
 
 
@@ -110,12 +109,6 @@ def test_the_supply_ramp_comes_from_the_shared_power_up():
 
 
 def test_a_stopped_transient_is_an_error(monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
-
-    class Res:
-        returncode = 0
-        stdout = "doAnalyses: TRAN:  Timestep too small; time = 1.03e-08\ntran simulation(s) aborted\n"
-        stderr = ""
-    monkeypatch.setattr(tb.m.subprocess, "run", lambda *a, **k: Res())
+    ngspice_prints(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 1.03e-08\ntran simulation(s) aborted\n")
     with pytest.raises(tb.TrimError):
         tb.run("x", "deck")

@@ -45,118 +45,105 @@ cells and generators); `make layout` writes build/ladder.gds.
 
 ## Results
 
-The figures below come from three kinds of run, each named in the table's
-last column:
-
-- **CI-1dd254f**: the clean-clone `.ci/run` of commit 1dd254f, stopped after
-  67 minutes (adc, trim, comparator, kickback, loop, startup and 16 of the
-  25 model runs had finished). In that commit the test path (capture and
-  cml2cmos) was instanced in the top level, switched off. The final commit
-  takes it out again (signoff/pending, capture_top_level), so the whole
-  converter is that of dc6d047 without the old cml2cmos leaf on DP/DN.
-- **dc6d047**: the whole `make signoff` run of the last landing, for the
-  benches whose circuits have not changed since (stress, step, tha, isrc,
-  comparator_tran).
-- **sim**: `signoff sim` of one bench in this work, on the branch or commit
-  named.
-
-Whole-converter rows simulate the extracted ladder (Magic, capacitance
-only), every other block is its schematic, and the model rows run the
-real-number model with thresholds from the front end on transistors.
+Every figure below comes from **CI-f134944**, the clean-clone `.ci/run` of
+commit f134944 on this machine (8 cores): `make test` took 99 minutes, and
+it ended SIGNOFF PASS for the ladder's configuration and SIGNOFF OPEN for
+the macro's, every failing item being on the pending list, with the Python
+tests passed. Whole-converter rows simulate the extracted ladder (Magic,
+capacitance only) and every other block's schematic; the model rows run the
+real-number model with thresholds measured on the front end on transistors.
 Corners: typ = tt 2.5 V 27 C, slow_cold = ss 2.375 V 0 C, fast_hot = ff
 2.625 V 85 C. "2 samples" and the like are fixed-seed mismatch runs. The adc
 bench trims each part as the tester does (code found at 27 C and 2.5 V,
 then kept) before it converts.
 
-| Row (limit) | typ | slow_cold | fast_hot | Bench, run | Status |
+| Row (limit) | typ | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|
-| enob_tt (>= 4.4 bit) | **4.71** | | | adc, CI-1dd254f | met |
-| code_errors_tt (0) | **0** | | | adc, CI-1dd254f | met |
-| power_tt (<= 450 mW) | **398.0** | | | adc, CI-1dd254f | met |
-| enob (>= 4.1 bit, 2 samples) | **5.05, 4.97** | **4.84, 5.00** | **4.76, 4.76** | adc, CI-1dd254f | met |
-| code_errors (0, 2 samples) | **0, 0** | **0, 0** | **0, 0** | adc, CI-1dd254f | met |
-| enob_3gs (stretch, >= 4.2 bit) | 5.02 (14 code errors) | | | adc, CI-1dd254f | stretch |
-| ladder_settle (<= 1.25 mV, worst single tap) | 1.55 | 2.96 | 3.38 | kickback, CI-1dd254f | not met (five attempts) |
-| offset_sigma (<= 2.5 mV, 30 samples) | **1.05** | **0.96** | **1.26** | comparator, CI-1dd254f | met |
-| fs_error (<= 0.5 LSB, 4 samples) | **0.03-0.25** | **0.01-0.39** | **0.02-0.33** | trim, CI-1dd254f | met |
-| fs_error_untrimmed (reported) | +0.37 to +1.67 | -0.36 to +0.90 | +1.40 to +2.74 | trim, CI-1dd254f | reported |
-| vce_max (<= 1.5 V at 2.625 V) | **1.438** | **1.453** | **1.366** | stress, dc6d047 | met |
-| bias_pm (>= 45 deg) | **59.7** | **64.2** | **54.7** | loop, CI-1dd254f | met |
-| startup (<= 1000 ns) | **189** | **201** | **200** | startup, CI-1dd254f | met |
-| inl (<= 0.6 LSB, 8 samples) | **0.14-0.39** | **0.19-0.38** | **0.24-0.50** | model, sim on 169f75f (all 25 runs) | met |
-| dnl (<= 0.8 LSB, 8 samples) | **0.19-0.34** | **0.18-0.30** | **0.22-0.42** | model, sim on 169f75f | met |
-| missing_codes (0, 8 samples) | **0** | **0** | **0** | model, sim on 169f75f | met |
-| enob_model_tt (stretch) and the goal (within 0.3 bit of enob_tt) | 4.75, 0.04 bit from 4.71 | | | model, sim on 90ca300 | goal met |
-| logic_bench, logic_reset (0, 0) | **0, 0** | | | rtl, sim on aa0e7cb | met |
-| route_violations (0) | **0** | | | flow, sim on 07da6bc | met |
-| setup_slack, hold_slack (>= 0 ns, slow and fast, 5 % derate) | **1.218, 0.078** | | | flow, sim on 07da6bc | met |
-
-The model rows of CI-1dd254f that finished agree with the sim of 169f75f:
-INL 0.14 to 0.39 LSB and DNL 0.19 to 0.34 LSB over the 8 typ samples, and
-INL 0.19 to 0.38 LSB for slow_cold samples 1 to 3.
+| enob_tt (>= 4.4 bit) | **4.71** | | | adc | met |
+| code_errors_tt (0) | **0** | | | adc | met |
+| power_tt (<= 450 mW) | **403.3** | | | adc | met |
+| enob (>= 4.1 bit, 2 samples) | **5.08, 4.97** | **4.90, 4.92** | **5.00, 4.77** | adc | met |
+| code_errors (0, 2 samples) | **0, 0** | **0, 0** | **0, 0** | adc | met |
+| enob_3gs (stretch, >= 4.2 bit) | 5.02 (14 code errors) | | | adc | stretch |
+| ladder_settle (<= 1.25 mV, worst single tap) | 1.60 | 2.29 | 3.70 | kickback | not met (five attempts) |
+| offset_sigma (<= 2.5 mV, 30 samples) | **1.05** | **0.96** | **1.26** | comparator | met |
+| fs_error (<= 0.5 LSB, 4 samples) | **0.05-0.28** | **0.02-0.20** | **0.03-0.36** | trim | met |
+| fs_error_untrimmed (reported) | +0.30 to +1.41 | -0.53 to +0.54 | +1.35 to +2.48 | trim | reported |
+| vce_max (<= 1.5 V at 2.625 V) | **1.436** | **1.458** | **1.365** | stress | met |
+| bias_pm (>= 45 deg) | **59.7** | **64.2** | **54.7** | loop | met |
+| startup (<= 1000 ns) | **189** | **201** | **200** | startup | met |
+| inl (<= 0.6 LSB, 8 samples) | **0.21-0.31** | **0.19-0.30** | **0.24-0.38** | model | met |
+| dnl (<= 0.8 LSB, 8 samples) | **0.21-0.30** | **0.20-0.28** | **0.25-0.36** | model | met |
+| missing_codes (0, 8 samples) | **0** | **0** | **0** | model | met |
+| enob_model_tt (stretch) and the goal (within 0.3 bit of enob_tt) | 4.68, 0.02 bit from 4.71 | | | model | goal met |
+| logic_bench, logic_reset (0, 0) | **0, 0** | | | rtl | met |
+| route_violations (0) | **0** | | | flow | met |
+| setup_slack, hold_slack (>= 0 ns, slow and fast, 5 % derate) | **1.218, 0.078** | | | flow | met |
 
 The project's own rows are listed in signoff/salfa.toml.
 
-| Row | typ | slow_cold | fast_hot | Bench, run |
+| Row | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| hold_to_latch (<= 3 mV) | 4.45 mV | 3.98 mV | 4.45 mV | step, dc6d047 (not met, five attempts) |
-| comparator_decision (0 wrong of +-1 mV) | **0** | **0** | **0** | comparator_tran, dc6d047 |
-| T/H gain in track (0.9 to 1.1) | **0.971** | **0.988** | **0.939** | tha, dc6d047 |
-| T/H bandwidth (>= 4 GHz) | **20.1 GHz** | **15.3 GHz** | **25.4 GHz** | tha, dc6d047 |
-| T/H THD at 968.75 MHz (<= -40 dB) | **-59.7 dB** | **-60.6 dB** | **-58.7 dB** | tha, dc6d047 |
-| codes 0 and 31 at 2x overrange, TRIM 15 and 8 (0 wrong words) | **0** | **0** | **0** | stress, dc6d047 |
-| vce_max at TRIM = 15 (<= 1.5 V) | **1.438 V** | **1.453 V** | **1.366 V** | stress, dc6d047 |
-| slow and hot (slow_cold at 85 C) | | ENOB **4.67**, code errors **0**, tap error 2.43 mV | | adc, kickback, dc6d047 |
-| encoder words (0) | **0** | **0** | **0** | encoder, sim on 1dd254f |
-| capture: held words, valid bit, outputs off (0, 0, 0) | **0, 0, 0** | **0, 0, 0** | **0, 0, 0** | capture, sim on d7531d5 |
-| capture and cml2cmos mission current (<= 50 uA) | **15.5 uA** | **10.6 uA** | **34.6 uA** | capture, sim on d7531d5 |
-| inl_tt, the nominal part (<= 0.6 LSB) | **0.11** | | | model, sim on 90ca300 |
-| input-referred noise (estimate, .noise) | 467 uV | 436 uV | 528 uV | noise, sim on ffead2f |
-| isrc output match (<= 0.2 %), trim step (1.5 to 1.85 %) | **0.12 %, 1.65 %** | **0.11 %, 1.65 %** | **0.18 %, 1.65 %** | isrc, dc6d047 |
+| hold_to_latch (<= 3 mV) | 4.38 mV | 3.81 mV | 4.43 mV | step (not met, five attempts) |
+| comparator_decision (0 wrong of +-1 mV) | **0** | **0** | **0** | comparator_tran |
+| T/H gain in track (0.9 to 1.1) | **0.971** | **0.989** | **0.939** | tha |
+| T/H bandwidth (>= 4 GHz) | **20.1 GHz** | **15.3 GHz** | **25.4 GHz** | tha |
+| T/H THD at 968.75 MHz (<= -40 dB) | **-59.9 dB** | **-60.4 dB** | **-58.9 dB** | tha |
+| codes 0 and 31 at 2x overrange, TRIM 15 and 8 (0 wrong words) | **0** | **0** | **0** | stress |
+| vce_max at TRIM = 15 (<= 1.5 V) | **1.436 V** | **1.458 V** | **1.365 V** | stress |
+| slow and hot (slow_cold at 85 C) | | ENOB **4.79**, code errors **0**, tap error 2.17 mV | | adc, kickback |
+| encoder words (0) | **0** | **0** | **0** | encoder |
+| capture: held words, valid bit, outputs off (0, 0, 0) | **0, 0, 0** | **0, 0, 0** | **0, 0, 0** | capture |
+| capture and cml2cmos mission current (<= 50 uA) | **15.5 uA** | **10.6 uA** | **34.6 uA** | capture |
+| inl_tt, the nominal part (<= 0.6 LSB) | **0.06** | | | model |
+| input-referred noise (estimate, .noise) | 466 uV | 434 uV | 526 uV | noise |
+| isrc output match (<= 0.2 %), trim step (1.5 to 1.85 %) | **0.12 %, 1.65 %** | **0.11 %, 1.65 %** | **0.18 %, 1.65 %** | isrc |
 
 The drawn ladder's own configuration, signoff/ladder.toml (kind analog),
-ended SIGNOFF PASS in CI-1dd254f: zero DRC errors in the kit's deck, an LVS
-match, the extraction, the row threshold_error (the ladder alone at DC) and
-its planted fault. The planted faults of signoff/salfa.toml are the
-comparator's shared mismatch (offset_sigma), the ladder current source's
-copied drain (inl_tt), the test logic counting without the valid bit
-(logic_bench) and, in the ladder's configuration, the trunks on Metal1 (LVS).
-On a patched copy the circuit fault gives inl_tt 0.97 LSB at typ against
-0.11 clean (sim on d7531d5), and the logic fault gives 5 failures of the
-bench (sim of a patched copy of the logic); signoff's own faults check runs
-them in the whole run, which was not completed on the final commit. The
-datasheet, [doc/datasheet.md](doc/datasheet.md), gives the
-macro's pins, conditions, curves, test mode and trim procedure.
+ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an
+LVS match, the extraction, the row threshold_error (the ladder alone at DC)
+and its planted fault. The planted faults of signoff/salfa.toml were all
+caught in that run: the comparator's shared mismatch (offset_sigma), the
+ladder current source's copied drain (inl_tt 0.89 LSB against 0.06 clean)
+and the test logic counting without the valid bit (5 failures of
+logic_bench); in the ladder's configuration, the trunks on Metal1 (LVS).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the macro's
+pins, conditions, curves, test mode and trim procedure.
 
 ![Spectrum and codes, adc bench at typical, extracted ladder](doc/spectrum_typ.png)
 
 The spectrum above is from the adc bench at typical (trim code 6, ENOB 4.71)
-in CI-1dd254f, with the extracted ladder and every other block schematic;
+in CI-f134944, with the extracted ladder and every other block schematic;
 `make run` makes the same plot in build/run/spectrum.png.
 
-Run time. CPU-minutes are user time of ngspice, Icarus or the flow, one
-thread a run, measured on this machine's 8 cores while other runs shared
-them; a bench's CI cost is its run count times its cost a run.
+Run time. The figures are user CPU time, one thread a run. For the adc,
+trim and model benches they are ngspice's own user time, which their
+scripts print into each run's log; for the other benches, each run's time
+from its folder's creation to its last file, with at most 8 runs on the 8
+cores, which is close to its user time. All come from CI-f134944, where
+.ci/run took 99 minutes and 655 CPU-minutes of user time in all.
 
-| Bench | Runs in CI | CPU-minutes a run | Measured in |
+| Bench | Runs in CI | CPU-minutes a run | CPU-minutes in CI |
 |---|---|---|---|
-| adc (with the tester's trim) | 9 | about 20 (31-33 with the test path instanced) | dc6d047, CI-1dd254f |
-| trim | 12 | 10.9 | sim on 1dd254f (10.2 without the test path) |
-| stress | 3 | about 31 | dc6d047 |
-| model | 25, and 1 for its fault | 3.9 | sim on 169f75f |
-| capture | 3 | about 24 | sim on d7531d5 |
-| step | 3 | about 15 | dc6d047 |
-| encoder | 3 | about 6 | sim on 1dd254f |
-| flow | 1 (two threads) | 34.6 | sim on 07da6bc |
-| kickback, tha, comparator (90), comparator_tran, isrc, loop, startup, noise, rtl | 111 in all | about 45 in all | dc6d047 and sims |
+| adc (with the tester's trim) | 9 | 20 to 26 | 221 |
+| stress | 3 | 41 to 44 | 128 |
+| capture | 3 | 21 to 22 | 64 |
+| step | 3 | 22 | 66 |
+| trim | 12 | 3.5 to 4.8 | 49 |
+| model | 25, and 1 for its fault | 1.6 to 2.0, and 4.4 with one retry | 48 |
+| flow | 1 (two threads) | 21 (wall) | about 35 |
+| tha | 3 | 6 to 7 | 19 |
+| kickback | 4 | 2.5 to 2.8 | 11 |
+| comparator | 90, and 90 for its fault | 0.1 | 9 |
+| encoder | 3 | 2 to 4 | 7 |
+| comparator_tran, isrc, loop, startup, noise, rtl | 16 | under 1.2 | 5 |
 
-That adds up to about 720 CPU-minutes, twice the plan's 350, and more than
-CI can afford with the test path instanced: the clean-clone run of 1dd254f
-had reached 67 minutes with about 50 left when it was stopped. Without it,
-at the 7.8 cores of useful parallel work of the last landing's CI, the run
-should take about 90 minutes; that figure is an estimate, not a measurement. The
-30-minute aim is not met. Issue "Power-up without forced steps, CI inside its
-budget" takes the run time next (R-18, R-19, R-26).
+The model's runs are half their former cost and the trim's a third, since
+the power-up has no forced steps (doc/failures.md). The whole is still
+about twice the plan's 350 CPU-minutes and over its 60 minutes, and the
+30-minute aim is not met: the stress deck (it keeps its forced steps), the
+adc conversions and the capture bench cost most. Issue "Power-up without
+forced steps, CI inside its budget" takes the run time next (R-18, R-26).
 
 
 ## Commands

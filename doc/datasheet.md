@@ -81,36 +81,34 @@ corners of the results in section 5 combine them as stated there.
 
 ## 5. Results
 
-The following table gives the specified figures at each corner. Each
-figure names its run: CI-1dd254f is the clean-clone CI run of commit 1dd254f
-(stopped after 67 minutes, with the test path instanced but off), dc6d047 is
-the whole sign-off run of the last landing for blocks that have not changed
-since, and sim is one `signoff sim` of a bench. Whole-converter figures are
-transistor-level with the extracted ladder (capacitance only) and every
-other block schematic; the linearity figures come from the real-number model
-with thresholds measured on transistors with mismatch. Corners: typ = tt,
-2.5 V, 27 C; slow_cold = ss, 2.375 V, 0 C; fast_hot = ff, 2.625 V, 85 C.
+The following table gives the specified figures at each corner. Every
+figure comes from CI-f134944, the clean-clone CI run of commit f134944.
+Whole-converter figures are transistor-level with the extracted ladder
+(capacitance only) and every other block schematic; the linearity figures
+come from the real-number model with thresholds measured on transistors with
+mismatch. Corners: typ = tt, 2.5 V, 27 C; slow_cold = ss, 2.375 V, 0 C;
+fast_hot = ff, 2.625 V, 85 C.
 
-| Parameter | Limit | typ | slow_cold | fast_hot | Run, source |
+| Parameter | Limit | typ | slow_cold | fast_hot | Bench, source |
 |---|---|---|---|---|---|
-| ENOB at 968.75 MHz, -1 dBFS, 2 GS/s | >= 4.4 (typ) | 4.71 | | | CI-1dd254f, schematic, extracted ladder |
-| ENOB, 2 mismatch samples | >= 4.1 | 5.05, 4.97 | 4.84, 5.00 | 4.76, 4.76 | CI-1dd254f, schematic, extracted ladder |
-| Output samples more than 1 LSB off | 0 | 0 | 0 | 0 | CI-1dd254f, schematic, extracted ladder |
-| ENOB at 3 GS/s (stretch) | >= 4.2 | 5.02 (14 samples off) | | | CI-1dd254f, schematic, extracted ladder |
-| Power, both supplies | <= 450 mW (typ) | 398 mW | 324-326 mW | 475-478 mW | CI-1dd254f, schematic |
-| Ladder tap error 100 ps after the latch edge | <= 1.25 mV | 1.55 mV | 2.96 mV | 3.38 mV | CI-1dd254f, extracted ladder (not met) |
-| Comparator offset sigma, 30 samples | <= 2.5 mV | 1.05 mV | 0.96 mV | 1.26 mV | CI-1dd254f, schematic |
-| Full-scale error after trim, 4 samples | <= 0.5 LSB | 0.03-0.25 | 0.01-0.39 | 0.02-0.33 | CI-1dd254f, schematic, extracted ladder |
-| Full-scale error at the reset code | reported | +0.37 to +1.67 | -0.36 to +0.90 | +1.40 to +2.74 | CI-1dd254f |
-| Endpoint INL, 8 samples | <= 0.6 LSB | 0.14-0.39 | 0.19-0.38 | 0.24-0.50 | sim on 169f75f, model |
-| DNL, 8 samples | <= 0.8 LSB | 0.19-0.34 | 0.18-0.30 | 0.22-0.42 | sim on 169f75f, model |
-| Missing codes, 8 samples | 0 | 0 | 0 | 0 | sim on 169f75f, model |
-| Model ENOB, nominal part | within 0.3 bit of 4.71 | 4.75 | | | sim on 90ca300, model |
-| Largest npn13G2 Vce at 2.625 V | <= 1.5 V | 1.438 V | 1.453 V | 1.366 V | dc6d047, schematic, extracted ladder |
-| Bias loop phase margin | >= 45 deg | 59.7 | 64.2 | 54.7 | CI-1dd254f, schematic |
-| Bias start-up after VCC reaches 95 % | <= 1000 ns | 189 ns | 201 ns | 200 ns | CI-1dd254f, schematic |
-| Test logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | sim on aa0e7cb, logic |
-| Test logic routing violations, worst setup and hold slack | 0, >= 0 ns | 0, 1.218 ns, 0.078 ns | | | sim on 07da6bc, OpenROAD flow, slow and fast corners with a 5 % derate |
+| ENOB at 968.75 MHz, -1 dBFS, 2 GS/s | >= 4.4 (typ) | 4.71 | | | adc, schematic, extracted ladder |
+| ENOB, 2 mismatch samples | >= 4.1 | 5.08, 4.97 | 4.90, 4.92 | 5.00, 4.77 | adc, schematic, extracted ladder |
+| Output samples more than 1 LSB off | 0 | 0 | 0 | 0 | adc, schematic, extracted ladder |
+| ENOB at 3 GS/s (stretch) | >= 4.2 | 5.02 (14 samples off) | | | adc, schematic, extracted ladder |
+| Power, both supplies | <= 450 mW (typ) | 403 mW | 328-330 mW | 484-487 mW | adc, schematic |
+| Ladder tap error 100 ps after the latch edge | <= 1.25 mV | 1.60 mV | 2.29 mV | 3.70 mV | kickback, extracted ladder (not met) |
+| Comparator offset sigma, 30 samples | <= 2.5 mV | 1.05 mV | 0.96 mV | 1.26 mV | comparator, schematic |
+| Full-scale error after trim, 4 samples | <= 0.5 LSB | 0.05-0.28 | 0.02-0.20 | 0.03-0.36 | trim, schematic, extracted ladder |
+| Full-scale error at the reset code | reported | +0.30 to +1.41 | -0.53 to +0.54 | +1.35 to +2.48 | trim |
+| Endpoint INL, 8 samples | <= 0.6 LSB | 0.21-0.31 | 0.19-0.30 | 0.24-0.38 | model |
+| DNL, 8 samples | <= 0.8 LSB | 0.21-0.30 | 0.20-0.28 | 0.25-0.36 | model |
+| Missing codes, 8 samples | 0 | 0 | 0 | 0 | model |
+| Model ENOB, nominal part | within 0.3 bit of 4.71 | 4.68 | | | model |
+| Largest npn13G2 Vce at 2.625 V | <= 1.5 V | 1.436 V | 1.458 V | 1.365 V | stress, schematic, extracted ladder |
+| Bias loop phase margin | >= 45 deg | 59.7 | 64.2 | 54.7 | loop, schematic |
+| Bias start-up after VCC reaches 95 % | <= 1000 ns | 189 ns | 201 ns | 200 ns | startup, schematic |
+| Test logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | rtl, logic |
+| Test logic routing violations, worst setup and hold slack | 0, >= 0 ns | 0, 1.218 ns, 0.078 ns | | | flow, OpenROAD, slow and fast corners with a 5 % derate |
 
 The ladder tap error misses its limit at every corner. The cause and five
 recorded attempts are in doc/failures.md, and the next issue of the project
@@ -118,14 +116,14 @@ takes it.
 
 ## 6. Typical performance curves
 
-The spectrum of the 64-sample record at typical (adc bench, CI-1dd254f,
+The spectrum of the 64-sample record at typical (adc bench, CI-f134944,
 schematic with the extracted ladder, trim code 6) is shown below.
 
 ![Spectrum and codes at typical](spectrum_typ.png)
 
 INL and DNL of the first mismatch sample at typical are shown below, from
 the model with the thresholds that the model bench measured on the front end
-on transistors (CI-1dd254f, model bench, typ sample 1; `make model-plots`
+on transistors (CI-f134944, model bench, typ sample 1; `make model-plots`
 draws the nominal part).
 
 ![INL and DNL from the model](model_linearity.png)
@@ -150,15 +148,15 @@ bias lines, clock levels and ladder current from bench sources, runs .noise
 at comparator 16's preamplifier output from 1 MHz to 200 GHz, and refers the
 integrated output noise to the input through the path's low-frequency gain.
 
-The following table gives the estimate at each corner (noise bench, sim on
-ffead2f, schematic with the extracted ladder). It is about 0.04 LSB rms,
+The following table gives the estimate at each corner (noise bench,
+CI-f134944, schematic with the extracted ladder). It is about 0.04 LSB rms,
 well below the 3.6 mV rms of quantisation.
 
 | Corner | Input-referred noise, estimate |
 |---|---|
-| typ | 467 uV rms |
-| slow_cold | 436 uV rms |
-| fast_hot | 528 uV rms |
+| typ | 466 uV rms |
+| slow_cold | 434 uV rms |
+| fast_hot | 526 uV rms |
 
 ## 8. Timing
 
@@ -171,7 +169,7 @@ the latch edge.
 
 | Parameter | Value |
 |---|---|
-| Aperture delay, CLK pin falling edge to sampling instant | 39.9 ps at typ, 43.5 ps at slow_cold, 35.8 ps at fast_hot (tha bench, dc6d047) |
+| Aperture delay, CLK pin falling edge to sampling instant | 39.9 ps at typ, 43.5 ps at slow_cold, 35.8 ps at fast_hot (tha bench, CI-f134944) |
 | Latency | the sample of falling edge n is on DP/DN after the rising edge 1.5 periods later |
 | Output code | Gray, Gray(k) = k xor (k >> 1), bit 0 the least significant |
 

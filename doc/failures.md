@@ -249,9 +249,15 @@ found by hand analysis of the levels before simulation.
   with its step bounded at 0.5 ns and then 0.25 ns (scripts/salfa_meas.py,
   run_ngspice), and say so in the run's log: trim fast_hot sample 1 without
   the bleeds stopped at 29.79 ns and completed at 0.5 ns with the figures of
-  the other runs of that sample. The stress
-  deck keeps its forced steps (its 10 ns ramp at 2.625 V is its case, and
-  a deck bench has no retry).
+  the other runs of that sample. In the clean-clone CI of f134944 one of the
+  68 decks of the adc, trim and model runs needed a retry (the model at
+  typ, 402.06 ns, 27 ps into its step; it completed at 0.5 ns). What the
+  change did to the rows there: power at typ 403.3 mW (398.0 before; the
+  bleeds take about 5 mW), enob_tt 4.71 and offset_sigma 1.05 mV
+  unchanged, ladder_settle 1.60, 2.29 and 3.70 mV (1.55, 2.96 and 3.38
+  before: the slow corner better, the fast one worse), hold_to_latch 4.38,
+  3.81 and 4.43 mV. The stress deck keeps its forced steps (its 10 ns ramp
+  at 2.625 V is its case, and a deck bench has no retry).
 - **A front-end-only trim deck stopped** (trim, slow_cold at 85 C, sample 3,
   36.3 ns, naming comparator 31's XQSC2). The bench stays on the whole
   macro, which ran the same case through. It was no faster.

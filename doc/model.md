@@ -137,8 +137,8 @@ rest on the cancellation between the two directions.
 One run took 3.9 CPU-minutes (the 25 runs took 5831 s of user time),
 over the budget of 3 CPU-minutes a run: the power-up's forced 0.25 ns
 steps through its first 100 ns made 1818 of the run's 2494 time points at
-typical. The forced steps are gone (doc/failures.md, review R-19): in a sim
-of the model bench at fast_hot on the commit that removed them, the front
-end's ngspice run took 115 to 119 s of user time with mismatch and 47 s
-without (each run's command.log gives its own, from
-scripts/salfa_meas.py).
+typical. The forced steps are gone (doc/failures.md, review R-19): in the
+clean-clone CI of f134944 the front end's ngspice run took 99 to 119 s of
+user time (25 runs; the one at typ stopped at 402 ns and took 153 s more
+at a 0.5 ns step bound). Each run's command.log gives its own time, from
+scripts/salfa_meas.py.
