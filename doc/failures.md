@@ -459,6 +459,15 @@ found by hand analysis of the levels before simulation.
   110 minutes of its 120. The cause is not isolated. For now the top level
   does not instance the capture and cml2cmos (signoff/pending,
   capture_top_level); they are run in their own bench.
+  Measured again after the power-up change (d3340ee, adc deck at typ, the
+  same part and trim code, two runs side by side on an idle machine): the
+  conversion took 1326 s of ngspice user time with the test path
+  instanced and held off (TEST_EN and TCK low inside the top level) and
+  1190 s without it, 11 % more, with the same codes (ENOB 4.7079, 0 code
+  errors) and 0.04 mW more power. So the 60 % came mostly from the run
+  conditions it was read in, or went with the floating emitters that the
+  power-up change removed; the top level can take the test path back at
+  about 20 CPU-minutes more in CI.
 - **The circuit fault's patch no longer applied** (reading of the patches
   with `patch --dry-run` before the whole run). Cause: the patch was made
   against ladder_isrc.spice before that file's columns were aligned. Fix:
