@@ -30,16 +30,8 @@ def adc_deck(header, netlist, code, fclk=None):
     ngspice keeps the last definition of a parameter, so the header's
     parameters, the row's clock rate and the code are given again after the
     deck's own defaults, as signoff does for a deck bench."""
-    title, body = DECK.read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT)).rstrip()
-    if not body.lower().endswith(".end"):
-        raise m.MeasureError(f"{DECK} does not end with .end")
-    params = [ln for ln in header.splitlines() if ln.strip().lower().startswith(".param")]
-    if fclk:
-        params.append(f".param fclk={fclk}")
-    params.append(f".param trim={code}")
-    tail = "\n".join(params)
-    return f"{title}\n{header}\n.include {netlist}\n{body[:-4]}{tail}\n.end\n"
+    params = [f".param fclk={fclk}"] if fclk else []
+    return m.deck_with_header(DECK, header, netlist, ROOT, params + [f".param trim={code}"])
 
 
 def power_mw(text):
@@ -63,7 +55,7 @@ def main():
     # tester's trim, same part
     try:
         code, _ = trim_bench.search(header, netlist)
-    except trim_bench.TrimError as exc:
+    except m.MeasureError as exc:
         print(f"adc_bench: trim: {exc}", file=sys.stderr)
         return 1
 

@@ -41,12 +41,7 @@ TAP_ADC_PS = 39.93
 def front_deck(header, netlist):
     """benches/model_front.sp under the corner's header; the header's
     parameters are given again after the deck's own, as signoff does."""
-    title, body = DECK.read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT)).rstrip()
-    if not body.lower().endswith(".end"):
-        raise m.MeasureError(f"{DECK} does not end with .end")
-    params = "\n".join(ln for ln in header.splitlines() if ln.strip().lower().startswith(".param"))
-    return f"{title}\n{header}\n.include {netlist}\n{body[:-4]}{params}\n.end\n"
+    return m.deck_with_header(DECK, header, netlist, ROOT)
 
 
 def at_tester(env):

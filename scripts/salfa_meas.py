@@ -1,7 +1,12 @@
+# ------------------------------------------------------------------------------
+# salfa_meas.py  the project's measurements and its ngspice call
+# ------------------------------------------------------------------------------
 """SALFA measurements: the figures that the project's own scripts compute.
 
 Everything here reads what an ngspice deck wrote (wrdata text files) and
 returns numbers; the benches' post scripts print them as `name = number`.
+The command benches (adc, trim, model) also build their decks and run
+ngspice through deck_with_header and run_ngspice.
 Definitions follow the architecture plan (section ENOB):
 
 * ENOB: 64-point FFT of the output codes, no window; SINAD is the power of
@@ -206,7 +211,22 @@ TRAN_TMAX = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)1n(\s+uic\s*)$", re.M | 
 RETRY_TMAX = ("0.5n", "0.25n")
 
 
-def run_ngspice(name, text, retry=True):
+def deck_with_header(deck, header, netlist, root, params=()):
+    """A deck file under the corner's header and netlist, for the command
+    benches: $ROOT becomes root, and since ngspice keeps the last definition
+    of a parameter, the header's parameters and then params (lines) are
+    given again after the deck's own defaults, as signoff does for a deck
+    bench. A deck that does not end with .end raises MeasureError."""
+    title, body = Path(deck).read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(root)).rstrip()
+    if not body.lower().endswith(".end"):
+        raise MeasureError(f"{deck} does not end with .end")
+    tail = [ln for ln in header.splitlines() if ln.strip().lower().startswith(".param")]
+    tail += list(params)
+    return f"{title}\n{header}\n.include {netlist}\n{body[:-4]}" + "\n".join(tail) + "\n.end\n"
+
+
+def run_ngspice(name, text):
     """Write NAME.sp, run ngspice on it in batch mode in the current folder,
     keep its output in NAME.log and return that output. The command benches
     (adc, trim, model) share this call.
@@ -223,7 +243,7 @@ def run_ngspice(name, text, retry=True):
     out = _ngspice(name, text)
     if not STOPPED.search(out):
         return out
-    if not (retry and "timestep too small" in out.lower() and TRAN_TMAX.search(text)):
+    if not ("timestep too small" in out.lower() and TRAN_TMAX.search(text)):
         raise MeasureError(f"ngspice failed on {name}.sp (see {name}.log)")
     stops = [f"{name}.sp {_stop_time(out)}"]
     for k, bound in enumerate(RETRY_TMAX, 1):

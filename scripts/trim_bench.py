@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# trim_bench.py  full-scale error before and after the tester's trim
+# ------------------------------------------------------------------------------
 """Trim bench (signoff command bench): full-scale error before and after trim.
 
 Run by signoff once for each corner and mismatch sample, in $SIGNOFF_DIR,
@@ -90,8 +93,7 @@ def deck(header, netlist, codes, vdd, vdd_logic):
 
     The macro powers up from 0 V (VCC and VDDL ramp as benches/power_up.inc
     sets, transient from zero: uic) with the clock stopped high, so the T/H
-    tracks. After
-    POWER_UP_NS, for each code in turn, the differential input rests at the
+    tracks. After POWER_UP_NS, for each code in turn, the differential input rests at the
     low end of the first window, ramps through it in RAMP_NS, steps to the
     second window and ramps through that: 1 mV/ns, slow enough that the T/H,
     ladder and preamp lag (about 0.1 mV) is the same at both thresholds and
@@ -172,11 +174,10 @@ XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 
 
 def run(name, text):
-    """Run one deck with ngspice in batch mode; return {code: FS in V}."""
-    try:
-        out = m.run_ngspice(name, text)
-    except m.MeasureError as exc:
-        raise TrimError(str(exc)) from exc
+    """Run one deck with ngspice in batch mode; return {code: FS in V}.
+    A stopped run or a failed measure raises MeasureError (TrimError for the
+    latter)."""
+    out = m.run_ngspice(name, text)
     found = {}
     for line in out.splitlines():
         if "failed" in line and "meas" in line:
@@ -220,7 +221,7 @@ def main():
         at_corner = run("corner", deck(corner, netlist, codes, vdd, vdd_logic))
         if RESET_CODE not in at_corner or code not in at_corner:
             raise TrimError("no full scale at the corner")
-    except TrimError as exc:
+    except m.MeasureError as exc:
         print(f"trim_bench: {exc}", file=sys.stderr)
         return 1
     for c in sorted(tester_fs):

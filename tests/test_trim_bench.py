@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_trim_bench.py  the trim search's own logic
+# ------------------------------------------------------------------------------
 """Known-answer tests of the trim search's own logic (scripts/trim_bench.py)."""
 import os
 import subprocess
@@ -85,7 +88,7 @@ def ngspice_prints(monkeypatch, tmp_path, stdout):
 
 def test_failed_measure_is_an_error(monkeypatch, tmp_path):
     ngspice_prints(monkeypatch, tmp_path, "Error: measure  th1  when : out of interval\n meas dc th1 when d1=0 failed!\n")
-    with pytest.raises(tb.TrimError):
+    with pytest.raises(tb.m.MeasureError):
         tb.run("x", "deck")
 
 
@@ -110,5 +113,5 @@ def test_the_supply_ramp_comes_from_the_shared_power_up():
 
 def test_a_stopped_transient_is_an_error(monkeypatch, tmp_path):
     ngspice_prints(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 1.03e-08\ntran simulation(s) aborted\n")
-    with pytest.raises(tb.TrimError):
+    with pytest.raises(tb.m.MeasureError):
         tb.run("x", "deck")
