@@ -2,12 +2,10 @@
 * salfa_adc.spice  SALFA top level, 5-bit 2 GS/s flash ADC
 * ------------------------------------------------------------------------------
 * Not a listed cell: benches include it with .include $ROOT/cells/salfa_adc.spice.
-* The test path (cells/capture.spice and cml2cmos, with TEST_EN, TCK, Q0..Q4
-* and QV) is not instanced here yet. Off in mission mode, it made the clocked
-* whole-converter runs about 60 % slower and CI too long (signoff/pending,
-* capture_top_level); its own bench runs it with the encoder.
+* Q0..Q4 and QV go to the test logic (rtl/, synthesised apart on
+* sg13g2_stdcell) and end here on its estimated input load.
 .subckt salfa_adc VCC VDDL GND VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
-+ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4
++ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 TEST_EN TCK Q0 Q1 Q2 Q3 Q4 QV
 * ---- bias and ladder current
 XBIAS VCC GND VREF VBN VBNH VCAS ILREF bias
 XISRC VCC VDDL GND ILREF TRIM0 TRIM1 TRIM2 TRIM3 CBA CBB A0 B0 A32 B32 ladder_isrc
@@ -59,6 +57,11 @@ XENC VCC GND
 + T17P T17N T18P T18N T19P T19N T20P T20N T21P T21N T22P T22N T23P T23N T24P T24N
 + T25P T25N T26P T26N T27P T27N T28P T28N T29P T29N T30P T30N T31P T31N
 + CKFP CKFN DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 VBN encoder
+* ---- test path: capture and CML-to-CMOS converters, off while TEST_EN is low
+XCAP VCC VDDL GND TEST_EN TCK CKFP CKFN DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4
++ HP0 HN0 HP1 HN1 HP2 HN2 HP3 HN3 HP4 HN4 HVP HVN VBN capture
+XC2C VCC VDDL GND TEST_EN HP0 HN0 HP1 HN1 HP2 HN2 HP3 HN3 HP4 HN4 HVP HVN
++ Q0 Q1 Q2 Q3 Q4 QV VBN cml2cmos
 * ---- estimated wire loads (kit cparasitic) on the long nets
 * latch clock lines: 16 comparators each, about 0.5 mm
 XWCKAP CKAP GND cparasitic c=60f
@@ -136,4 +139,24 @@ XWT30P T30P GND cparasitic c=20f
 XWT30N T30N GND cparasitic c=20f
 XWT31P T31P GND cparasitic c=20f
 XWT31N T31N GND cparasitic c=20f
+* holding register to cml2cmos
+XWHP0 HP0 GND cparasitic c=20f
+XWHN0 HN0 GND cparasitic c=20f
+XWHP1 HP1 GND cparasitic c=20f
+XWHN1 HN1 GND cparasitic c=20f
+XWHP2 HP2 GND cparasitic c=20f
+XWHN2 HN2 GND cparasitic c=20f
+XWHP3 HP3 GND cparasitic c=20f
+XWHN3 HN3 GND cparasitic c=20f
+XWHP4 HP4 GND cparasitic c=20f
+XWHN4 HN4 GND cparasitic c=20f
+XWHVP HVP GND cparasitic c=20f
+XWHVN HVN GND cparasitic c=20f
+* cml2cmos outputs: input of the test logic (one flip-flop D pin and wire)
+XWQ0 Q0 GND cparasitic c=15f
+XWQ1 Q1 GND cparasitic c=15f
+XWQ2 Q2 GND cparasitic c=15f
+XWQ3 Q3 GND cparasitic c=15f
+XWQ4 Q4 GND cparasitic c=15f
+XWQV QV GND cparasitic c=15f
 .ends salfa_adc

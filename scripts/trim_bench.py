@@ -162,8 +162,13 @@ Rin NN1 VINN 50
 * clock stopped high (the T/H tracks), CML around VCC-0.3 V
 Vckp CLKP 0 pwl(0 0 {tsup:g}n {vdd - 0.2:g})
 Vckn CLKN 0 pwl(0 0 {tsup:g}n {vdd - 0.4:g})
+* test mode off: TEST_EN and TCK held low by 1.2 V CMOS drivers (about 200 ohm)
+Vten TENS 0 0
+Vtck TCKS 0 0
+Rten TENS TEST_EN 200
+Rtck TCKS TCK 200
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
-+ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 salfa_adc
++ DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 TEST_EN TCK Q0 Q1 Q2 Q3 Q4 QV salfa_adc
 .options method=gear reltol=1e-4 klu
 .save v(NP1) v(NN1) v(xadc.xc1.pp) v(xadc.xc1.pn) v(xadc.xc31.pp) v(xadc.xc31.pn)
 .control
