@@ -18,6 +18,11 @@ SALFA model front end: thresholds and T/H figures for the model
 .param vsine = 0.1
 .param tsin = {tfall0 + tedge/2 + 40p - 1/fsin}
 .param tstop = {tfall0 + 2/fclk + thold + 50p}
+* droop holds at +-vdroop, clear of the ramps (from tr0-10n)
+.param vdroop = 0.15
+.param tdroop1 = 190n
+.param tdroop2 = {tdroop1 + 4n}
+.param tlow = 600p
 
 * ---- supplies, reference and trim (reset code 8)
 .include $ROOT/benches/power_up.inc
@@ -28,11 +33,14 @@ Rt1 TRIM1 0 200
 Rt0 TRIM0 0 200
 
 * ---- input, CM VCC-0.45 V, 50 ohm a side
-* The source is the sum of three parts: one ramp up and one down through
-* every threshold (5 mV/ns), a 10 mV step at mid-scale for the track
-* bandwidth, and a 1 GHz sine that crosses zero 40 ps after each falling edge.
+* The source is the sum of four parts: +vdroop and then -vdroop held through
+* the two droop holds, one ramp up and one down through every threshold
+* (5 mV/ns), a 10 mV step at mid-scale for the track bandwidth, and a 1 GHz
+* sine that crosses zero 40 ps after each falling edge.
 Vcm VCM 0 pwl(0 0 {tsup} {vdd-0.45})
-Vramp NR VCM pwl(0 0 {tr0-10n} 0 {tr0-5n} {-vspan/4} {tr0} {-vspan/4}
+Vdroop ND VCM pwl(0 0 {tdroop1-3n} 0 {tdroop1-2n} {vdroop/2} {tdroop1+1n} {vdroop/2}
++ {tdroop1+2n} {-vdroop/2} {tdroop2+1n} {-vdroop/2} {tdroop2+2n} 0)
+Vramp NR ND pwl(0 0 {tr0-10n} 0 {tr0-5n} {-vspan/4} {tr0} {-vspan/4}
 + {tr0+tramp} {vspan/4} {tr0+2*tramp} {-vspan/4} {tr0+2*tramp+2n} 0)
 Vstp NS NR pulse(0 {vstep/2} {tstep} {trise} {trise} 3n 1)
 Vsin NP1 NS sin(0 {vsine/2} {fsin} {tsin} 0 0)
@@ -40,10 +48,14 @@ Edn NN1 VCM VCM NP1 1
 Rip NP1 VINP 50
 Rin NN1 VINN 50
 
-* ---- clock: high (T/H tracks) until tfall0, then three falling edges
+* ---- clock: high (T/H tracks) but for the two droop holds, tlow long, and
+* the three falling edges from tfall0
 Vckm CKM 0 pwl(0 0 {tsup} {vdd-0.3})
-Vckp CKPS CKM dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
-Vckn CKNS CKM dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Vckhp CKHP CKM pwl(0 0 {tdroop1} 0 {tdroop1+tedge} -0.2 {tdroop1+tlow} -0.2 {tdroop1+tlow+tedge} 0
++ {tdroop2} 0 {tdroop2+tedge} -0.2 {tdroop2+tlow} -0.2 {tdroop2+tlow+tedge} 0)
+Eckhn CKHN CKM CKM CKHP 1
+Vckp CKPS CKHP dc 0.1 pulse(0.1 -0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Vckn CKNS CKHN dc -0.1 pulse(-0.1 0.1 {tfall0} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
 
@@ -55,7 +67,10 @@ Rckn CKNS CLKN 50
 Vtstep TSTEPB 0 pulse(0 1m {tstep} 1p 1p 0 2p 50)
 Rtstep TSTEPB 0 1k
 * a breakpoint at the sine's start, which sets none itself (benches/adc.sp);
-* the clocked end is left to the truncation error and the clock's corners
+* the clocked end is left to the truncation error and the clock's corners,
+* and so are the droop holds: a 10 ps bound through their reading windows
+* moved droop_per_ns by 0.3 % at typ and cost 1100 time points, against the
+* 320 that the two holds take without it.
 Vtick TICK 0 pulse(0 1m {tsin} 10p 10p 0 1)
 Rtick TICK 0 1k
 
@@ -183,9 +198,13 @@ CT31N T31N 0 15f
 .csparam c_thold = {thold}
 .csparam c_tedge = {tedge}
 .csparam c_tstop = {tstop}
+.csparam c_vdroop = {vdroop}
+.csparam c_tdroop1 = {tdroop1}
+.csparam c_tdroop2 = {tdroop2}
+.csparam c_tlow = {tlow}
 .control
 * the run's parameters, written before any analysis (no scale vector)
-wrdata front_params.txt c_tstep c_vstep c_trise c_tr0 c_tramp c_tfall0 c_fclk c_thold c_tedge
+wrdata front_params.txt c_tstep c_vstep c_trise c_tr0 c_tramp c_tfall0 c_fclk c_thold c_tedge c_vdroop c_tdroop1 c_tdroop2 c_tlow
 tran 10p $&c_tstop 0 1n uic
 let vpin = v(VINP) - v(VINN)
 let vsrc = v(NP1) - v(NN1)

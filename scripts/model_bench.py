@@ -51,7 +51,7 @@ def at_tester(env):
 
 def write_params(path, figures, thresholds):
     lines = ["# model parameters from benches/model_front.sp (written by scripts/model_bench.py)"]
-    for name in ("gain", "compression", "bw_ghz", "aperture_ps"):
+    for name in ("gain", "compression", "bw_ghz", "aperture_ps", "droop_per_ns"):
         lines.append(f"{name:<12} {figures[name]:.6g}")
     for k, th in enumerate(thresholds, 1):
         lines.append(f"th{k:<10} {th:.7g}")
@@ -108,6 +108,9 @@ def main():
             code = trim_bench.predicted_code(fs)
         thresholds = thresholds * model_front.trim_scale(code, trim_bench.RESET_CODE)
 
+        if front["droop_per_ns"] < 0:
+            raise m.MeasureError(f"the held output grows in hold (droop_per_ns = {front['droop_per_ns']:.4g}), "
+                                 "which the model does not take")
         write_params("model_params.txt", front, thresholds)
         lin = linearity.measure(thresholds)
         codes = run_model("model_params.txt", "model_codes.txt")
@@ -119,7 +122,7 @@ def main():
     print("thresholds_mv: " + " ".join(f"{1e3 * v:.3f}" for v in thresholds))
     print("codes: " + " ".join(str(c) for c in codes))
     print(f"trim_code = {code}")
-    for name in ("gain", "compression", "bw_ghz", "aperture_ps", "hysteresis_mv"):
+    for name in ("gain", "compression", "bw_ghz", "aperture_ps", "droop_per_ns", "hysteresis_mv"):
         print(f"{name} = {front[name]:.4f}")
     print(f"inl_lsb = {lin['inl_lsb']:.4f}")
     print(f"dnl_lsb = {lin['dnl_lsb']:.4f}")

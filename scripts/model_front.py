@@ -5,7 +5,8 @@
 """Measurements of benches/model_front.sp for the model's parameter file.
 
 Reads, in the run folder:
-  front_params.txt  tstep, vstep, trise, tr0, tramp, tfall0, fclk, thold, tedge
+  front_params.txt  tstep, vstep, trise, tr0, tramp, tfall0, fclk, thold, tedge,
+                    vdroop, tdroop1, tdroop2, tlow
   front_out.txt     VINP-VINN (pins), the source EMF, LA-LB and the 31
                     preamp outputs against time
 Figures:
@@ -25,6 +26,15 @@ Figures:
   aperture_ps    delay_ps plus the one-pole time constant: the model's capacitor
                  follows the input tau late, so its switch must open tau after
                  the effective sampling instant
+  droop_per_ns   fractional decay rate of the held value, from the two holds
+                 at +vdroop and -vdroop. LA-LB is fitted with a line from 150
+                 to 450 ps after each CLK-pin falling edge (50 %), and the rate
+                 is the difference of the two slopes over the difference of
+                 the two values at the window's middle, so that the output's
+                 offset and a drift common to both drop out. The edge's
+                 ringing has settled by 150 ps at every corner, and the decay
+                 is straight from there on, so the rate also holds for the
+                 model's hold (aperture delay to 250 ps).
 """
 import sys
 from pathlib import Path
@@ -36,12 +46,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import salfa_meas as m  # noqa: E402
 import tha_post  # noqa: E402
 
-PARAMS = ("tstep", "vstep", "trise", "tr0", "tramp", "tfall0", "fclk", "thold", "tedge")
+PARAMS = ("tstep", "vstep", "trise", "tr0", "tramp", "tfall0", "fclk", "thold", "tedge",
+          "vdroop", "tdroop1", "tdroop2", "tlow")
 N_COMP = 31
 HALF_FS = 0.2
 FIT_SPAN = 0.21              # fit of the static transfer over +-210 mV of the ramps
 COUNTED_EDGES = (1, 2)       # the first falling edge warms the clock path up
 DELAY_RANGE = (-100e-12, 300e-12)
+DROOP_WINDOW = (150e-12, 450e-12)
+DROOP_POINTS = 4
+HELD_FRACTION = 0.5          # least held difference, a fraction of gain times the input's
 
 
 def trim_scale(code, reference):
@@ -111,6 +125,32 @@ def sampling_delay(t, vpin, out, coef, edges, thold, fsin):
     return brentq(mismatch, lo, hi, xtol=1e-15)
 
 
+def held_line(t, out, edge):
+    """Value at the middle of the droop window and slope (V/s) of a line
+    fitted to the held output."""
+    t0, t1 = edge + DROOP_WINDOW[0], edge + DROOP_WINDOW[1]
+    if t1 > t[-1]:
+        raise m.MeasureError(f"the record ends before the droop window at {t0 * 1e9:.3f} ns")
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < DROOP_POINTS:
+        raise m.MeasureError(f"{np.count_nonzero(sel)} time points in the droop window at {t0 * 1e9:.3f} ns")
+    slope, value = np.polynomial.polynomial.polyfit(t[sel] - (t0 + t1) / 2, out[sel], 1)[::-1]
+    return value, slope
+
+
+def droop(t, vpin, out, edges, tlow, gain):
+    """Fractional decay rate (1/s) of the held difference of two holds at
+    different inputs."""
+    if DROOP_WINDOW[1] > tlow:
+        raise m.MeasureError(f"the hold ({tlow * 1e12:.0f} ps) ends before the droop window")
+    (v1, s1), (v2, s2) = (held_line(t, out, e) for e in edges)
+    span = np.interp(edges[0], t, vpin) - np.interp(edges[1], t, vpin)
+    held = v1 - v2
+    if abs(span) < 1e-3 or held / span < HELD_FRACTION * gain:
+        raise m.MeasureError(f"held difference {1e3 * held:.2f} mV for {1e3 * span:.2f} mV of input: too small for the droop")
+    return -(s1 - s2) / held
+
+
 def measure(folder):
     folder = Path(folder)
     p = m.load_params(folder / "front_params.txt", PARAMS)
@@ -126,6 +166,8 @@ def measure(folder):
     edges = [p["tfall0"] + p["tedge"] / 2 + n / p["fclk"] for n in COUNTED_EDGES]
     delay = sampling_delay(t, vpin, out, coef, edges, p["thold"], p["fclk"] / 2)
     tau = 1 / (2 * np.pi * bw)
+    holds = [p[k] + p["tedge"] / 2 for k in ("tdroop1", "tdroop2")]
+    rate = droop(t, vpin, out, holds, p["tlow"], gain)
     return {"thresholds": th, "hysteresis_mv": 1e3 * hysteresis, "gain": float(gain),
             "compression": float(compression), "bw_ghz": bw / 1e9, "delay_ps": delay * 1e12,
-            "aperture_ps": (delay + tau) * 1e12}
+            "aperture_ps": (delay + tau) * 1e12, "droop_per_ns": rate * 1e-9}

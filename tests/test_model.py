@@ -107,10 +107,12 @@ def test_params_file_round_trip(tmp_path):
     th = (np.arange(1, 32) - 16) * LSB
     th[19] += 0.4 * LSB
     os.chdir(tmp_path)
-    mb.write_params("p.txt", {"gain": 0.97, "compression": 0.01, "bw_ghz": 20.0, "aperture_ps": 30.0}, th)
+    mb.write_params("p.txt", {"gain": 0.97, "compression": 0.01, "bw_ghz": 20.0, "aperture_ps": 30.0,
+                              "droop_per_ns": 0.0}, th)
     text = Path("p.txt").read_text()
     assert re.search(r"^th20\s+0\.055$", text, flags=re.M)
     assert re.search(r"^aperture_ps\s+30$", text, flags=re.M)
+    assert re.search(r"^droop_per_ns\s+0$", text, flags=re.M)
     v, codes = sweep(run_check(tmp_path, tmp_path / "p.txt"))
     assert np.count_nonzero(codes != m.ideal_codes(v)) == 4
 
@@ -127,6 +129,17 @@ def test_tester_conditions():
     assert mb.at_tester({"SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_LOGIC": "1.2"})
     assert not mb.at_tester({"SIGNOFF_TEMP": "0", "SIGNOFF_VDD": "2.375", "SIGNOFF_VDD_LOGIC": "1.14"})
     assert not mb.at_tester({})
+
+
+def test_droop(tmp_path):
+    # held from 41.93 ps after the falling edge to the rising edge 250 ps
+    # after it: at 0.4/ns the comparators see the sine scaled by
+    # exp(-0.4 * 0.20807) = 0.920, and at twice the rate by 0.847
+    held = 0.25 - 0.04193
+    codes = convert(tmp_path, "aperture_ps 41.93\ndroop_per_ns 0.4\n", tap_ps=39.93)
+    assert np.array_equal(codes, sine_codes(gain=np.exp(-0.4 * held), delay=-2e-12))
+    assert np.count_nonzero(codes != sine_codes(gain=np.exp(-0.8 * held), delay=-2e-12)) > 20
+    assert np.count_nonzero(codes != sine_codes(delay=-2e-12)) > 20
 
 
 def test_aperture_and_pole_together(tmp_path):
