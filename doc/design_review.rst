@@ -204,8 +204,10 @@ every other block is its schematic.
      - high
      - A capture block with a holding register loaded once a TCK period.
      - capture bench (transistors, sim on d7531d5): 0 wrong held words over
-       7 TCK phases at every corner; the block is not instanced in the top
-       level yet (capture_top_level). logic_bench (the test
+       7 TCK phases at every corner, and at the six crossings of make
+       crossed on 7598c46 (doc/crossed_corners.md). The block and
+       cml2cmos are instanced in the top level since 7598c46, held off
+       in every whole-converter run. logic_bench (the test
        logic around the model): thresholds 12 and 13 swapped, ramped
        slowly, give exactly one missing code (12), and 0 failures in every
        case. Planted fault tests/faults/logic_count_without_valid.patch.

@@ -69,7 +69,7 @@ def results(corner):
     table = WORK / corner / "spec" / "table.md"
     rows = table.read_text().strip() if table.is_file() else ""
     notes = [ln for ln in text.splitlines()
-             if "gave no value" in ln or "error" in ln.lower() or "stopped" in ln]
+             if "gave no value" in ln or re.search(r"\berror\b", ln, flags=re.I) or "stopped" in ln]
     return int(status[-1]) if status else None, rows, notes
 
 

@@ -27,7 +27,6 @@ VINP/N --50R--> tha: switched-emitter-follower T/H --> cascoded output pair
                                        \-> capture: TCK synchronised on CLK, 6-bit CML holding
                                            register (word and valid) --> cml2cmos x6 --> Q[4:0], QV
                                            --> test logic (rtl/, sg13g2_stdcell) --> TDO; off while TEST_EN is low
-                                           (built and run in its own bench; not instanced in the top level yet)
 CLKP/N --> clkbuf --> T/H clock (one stage later), 62 latch clock pairs, 5 flip-flops, capture
 VREF   --> bias: op-amp loops, IL from VREF/Rb (rsil) less a supply and a
            temperature share that track the T/H gain, IT = VREF/Rt (rppd)

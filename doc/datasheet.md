@@ -211,12 +211,11 @@ clears the counts, the map and TDO at once.
 The full description of the test logic, its ports and its constraints is in
 doc/test_logic.md.
 
-The capture block and cml2cmos are built and pass their own bench with the
-encoder at every corner, but this release does not instance them in the
-macro's top-level netlist, because switched off they made the clocked
-whole-converter simulations about 60 % slower (signoff/pending,
-capture_top_level). The test pins of section 3 are therefore not yet wired
-in cells/salfa_adc.spice.
+The capture block and cml2cmos are instanced in the macro's top-level
+netlist (cells/salfa_adc.spice). Every whole-converter simulation of
+section 5 runs them with TEST_EN and TCK held low through 200 ohm, as the
+mission mode has them. Test mode itself is simulated on transistors in the
+capture bench, where they sit behind the encoder.
 
 ## 10. Full-scale trim
 

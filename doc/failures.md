@@ -467,7 +467,12 @@ found by hand analysis of the levels before simulation.
   errors) and 0.04 mW more power. So the 60 % came mostly from the run
   conditions it was read in, or went with the floating emitters that the
   power-up change removed; the top level can take the test path back at
-  about 20 CPU-minutes more in CI.
+  about 20 CPU-minutes more in CI. It did so in 7598c46, with TEST_EN and
+  TCK brought out to the decks and held low there through 200 ohm. The
+  adc bench at typ (`signoff sim`, nominal part) then gave the same codes
+  as the CI of f134944 in all three runs (enob_tt 4.7079, 85 C 4.7824,
+  3 GS/s 5.0232) and 403.32 mW, at 1256, 1248 and 1172 s of ngspice user
+  time for the conversions.
 - **The circuit fault's patch no longer applied** (reading of the patches
   with `patch --dry-run` before the whole run). Cause: the patch was made
   against ladder_isrc.spice before that file's columns were aligned. Fix:

@@ -81,9 +81,9 @@ where it matters. Vbe of one npn13G2 (Nx=1) from a DC sweep run with
 
 ## Test path
 
-The capture block and cml2cmos are not instanced in cells/salfa_adc.spice
-yet (signoff/pending, capture_top_level); the capture bench wires them to
-the encoder as the top level will.
+The capture block and cml2cmos are instanced in cells/salfa_adc.spice
+behind the encoder; the capture bench wires them to the encoder in the same
+way.
 
 The capture block carries each TCK rising edge into the CLK domain and loads
 one whole output word into its holding register; cml2cmos converts the held

@@ -66,6 +66,7 @@ power-up in the order of the following table.
 
 | Part | Input | Figures (scripts/model_front.py) |
 |---|---|---|
+| droop holds | +150 mV, then -150 mV, each held 600 ps (CLK low at 190 and 194 ns) | droop_per_ns (LA-LB read 150 to 450 ps after each edge) |
 | ramps | -230 to +230 mV and back, 5 mV/ns each way | th1 .. th31 (preamp zero crossings, mean of both ramps), gain and compression (cubic fit of LA-LB) |
 | step | 10 mV at mid-scale, 1 ps rise | bw_ghz (-3 dB, as scripts/tha_post.py) |
 | clocked end | 1 GHz sine of 100 mV peak, three CLK falling edges | sampling delay, aperture_ps |
@@ -76,8 +77,20 @@ shift every threshold alike and drop out of INL and DNL. The sampling delay
 is read at the second and third falling edges, where the sine crosses zero with
 opposite slopes: the delay d makes H(vin at edge + d) less the held output
 equal at both edges, which removes the hold pedestal. The model's
-capacitor follows a ramp tau late, so aperture_ps is that delay plus tau. Droop is not
-measured, and the model runs with droop_per_ns = 0.
+capacitor follows a ramp tau late, so aperture_ps is that delay plus tau.
+
+The droop is read from two holds of opposite sign before the ramps. A line
+fitted to LA-LB in each hold gives its slope, and droop_per_ns is the
+difference of the two slopes over the difference of the two held values, so
+that the output offset and any common drift drop out. The window starts
+150 ps after the edge because the edge leaves LA-LB ringing for up to
+140 ps (slow_cold), and a window from 50 ps read 0.038/ns instead of
+0.054/ns at typical. From 140 ps on the decay is straight at all three
+corners, so the rate holds over the model's own hold, from the aperture
+delay to the rising edge. At typical without mismatch it is 0.055/ns, a
+1.1 % loss over that hold, and the model's enob moves from 4.68 to 4.65
+(`signoff sim signoff/salfa.toml model --corner typ --samples 0`, on
+52f83d3).
 
 At the tester's conditions (27 C, 2.5 V, which the typical corner is) the
 thresholds are scaled to the code that the tester's trim keeps
