@@ -61,8 +61,9 @@ every other block is its schematic.
        aperture delay from the tha bench, never tuned.
      - tests/test_adc_post.py (ideal quantiser 4.632 at zero phase, 4.625 to
        5.017 over 16 ps). The model bench measures the sampling delay at its
-       corner and the model applies it: enob_model_tt 4.75 bit against
-       enob_tt 4.71 (goal within 0.3 bit, met; sim on 90ca300).
+       corner and the model applies it, with the hold droop measured at the
+       corner too: enob_model_tt 4.65 bit against enob_tt 4.71 (goal
+       within 0.3 bit, met; CI-ce66b7c).
    * - DR-4
      - No one-hot line for code 0: all ROM lines low below -187.5 mV.
      - high
@@ -325,7 +326,8 @@ every other block is its schematic.
        1.9 kohm to 190 ohm (R-19), since the mean shift scales with R.
      - ladder_settle (kickback bench): the clocked offset fell to 0.9 to
        1.6 mV; the worst tap 1.55, 2.96 and 3.38 mV, and 1.60, 2.29 and
-       3.70 mV after the resistor's change (CI-f134944; pending).
+       3.70 mV after the resistor's change (CI-f134944, and the same in
+       CI-ce66b7c; pending).
    * - P-5
      - With TEST_EN low, the capture's pairs whose bases CKF and DP/DN
        toggle had floating emitters, which doubled the encoder bench's run
@@ -360,11 +362,12 @@ every other block is its schematic.
      - Per-run cost first (power-up without forced steps, one stress sweep,
        cheap model runs), at most 350 CPU-minutes and 60 minutes on 8 cores.
      - Open: the issue after it ("Power-up without forced steps, CI inside
-       its budget"). The test path is out of the top level
-       (capture_top_level) and the circuit fault aimed at a one-run row
-       (inl_tt). Without the forced steps (R-19) the model's runs cost half
-       and the trim's a third; the clean-clone CI of f134944 took 99 minutes
-       of make test and 655 CPU-minutes in all (README, Run time, by bench).
+       its budget"). The circuit fault is aimed at a one-run row (inl_tt).
+       Without the forced steps (R-19) the model's runs cost half and the
+       trim's a third. The test path is back in the top level, held off in
+       every whole-converter run. The clean-clone CI of ce66b7c took
+       85 minutes of make test and 608 CPU-minutes in all (README, Run
+       time, by bench).
        The project rows whose runs take longest now come first in
        signoff/salfa.toml, since signoff starts the runs in row order.
    * - R-19
@@ -431,7 +434,7 @@ every other block is its schematic.
      - The simulation budget mixed two units.
      - low
      - One unit, the user CPU time of each run, recorded by bench.
-     - .ci/run prints the user CPU time of the whole run (655 minutes in
-       the clean-clone CI of f134944); the adc, trim and model benches print
+     - .ci/run prints the user CPU time of the whole run (608 minutes in
+       the clean-clone CI of ce66b7c); the adc, trim and model benches print
        ngspice's user time of each run into its log, and the README records
        CPU-minutes by bench from that run.

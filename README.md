@@ -44,8 +44,8 @@ cells and generators); `make layout` writes build/ladder.gds.
 
 ## Results
 
-Every figure below comes from **CI-f134944**, the clean-clone `.ci/run` of
-commit f134944 on this machine (8 cores): `make test` took 99 minutes, and
+Every figure below comes from **CI-ce66b7c**, the clean-clone `.ci/run` of
+commit ce66b7c on this machine (8 cores): `make test` took 85 minutes, and
 it ended SIGNOFF PASS for the ladder's configuration and SIGNOFF OPEN for
 the macro's, every failing item being on the pending list, with the Python
 tests passed. Whole-converter rows simulate the extracted ladder (Magic,
@@ -74,7 +74,7 @@ then kept) before it converts.
 | inl (<= 0.6 LSB, 8 samples) | **0.21-0.31** | **0.19-0.30** | **0.24-0.38** | model | met |
 | dnl (<= 0.8 LSB, 8 samples) | **0.21-0.30** | **0.20-0.28** | **0.25-0.36** | model | met |
 | missing_codes (0, 8 samples) | **0** | **0** | **0** | model | met |
-| enob_model_tt (stretch) and the goal (within 0.3 bit of enob_tt) | 4.68, 0.02 bit from 4.71 | | | model | goal met |
+| enob_model_tt (stretch) and the goal (within 0.3 bit of enob_tt) | 4.65, 0.05 bit from 4.71 | | | model | goal met |
 | logic_bench, logic_reset (0, 0) | **0, 0** | | | rtl | met |
 | route_violations (0) | **0** | | | flow | met |
 | setup_slack, hold_slack (>= 0 ns, slow and fast, 5 % derate) | **1.218, 0.078** | | | flow | met |
@@ -112,34 +112,35 @@ pins, conditions, curves, test mode and trim procedure.
 ![Spectrum and codes, adc bench at typical, extracted ladder](doc/spectrum_typ.png)
 
 The spectrum above is from the adc bench at typical (trim code 6, ENOB 4.71)
-in CI-f134944, with the extracted ladder and every other block schematic;
+in CI-ce66b7c, with the extracted ladder and every other block schematic;
 `make run` makes the same plot in build/run/spectrum.png.
 
 Run time. The figures are user CPU time, one thread a run. For the adc,
 trim and model benches they are ngspice's own user time, which their
 scripts print into each run's log; for the other benches, each run's time
 from its folder's creation to its last file, with at most 8 runs on the 8
-cores, which is close to its user time. All come from CI-f134944, where
-.ci/run took 99 minutes and 655 CPU-minutes of user time in all.
+cores, which is close to its user time. All come from CI-ce66b7c, where
+.ci/run took 85 minutes and 608 CPU-minutes of user time in all. No deck
+needed the bounded retry of the ngspice call.
 
 | Bench | Runs in CI | CPU-minutes a run | CPU-minutes in CI |
 |---|---|---|---|
-| adc (with the tester's trim) | 9 | 20 to 26 | 221 |
-| stress | 3 | 41 to 44 | 128 |
-| capture | 3 | 21 to 22 | 64 |
-| step | 3 | 22 | 66 |
-| trim | 12 | 3.5 to 4.8 | 49 |
-| model | 25, and 1 for its fault | 1.6 to 2.0, and 4.4 with one retry | 48 |
-| flow | 1 (two threads) | 21 (wall) | about 35 |
-| tha | 3 | 6 to 7 | 19 |
-| kickback | 4 | 2.5 to 2.8 | 11 |
-| comparator | 90, and 90 for its fault | 0.1 | 9 |
-| encoder | 3 | 2 to 4 | 7 |
-| comparator_tran, isrc, loop, startup, noise, rtl | 16 | under 1.2 | 5 |
+| adc (with the tester's trim and the test path held off) | 9 | 18 to 25 | 212 |
+| stress | 3 | 38 to 42 | 119 |
+| model | 25, and 1 for its fault | 2.0 to 2.6 | 60 |
+| capture | 3 | 17 | 51 |
+| step | 3 | 16 to 17 | 50 |
+| trim | 12 | 3.2 to 4.1 | 45 |
+| tha | 3 | 6.4 to 6.7 | 20 |
+| flow | 1 (two threads) | 14 (wall) | about 25 |
+| kickback | 4 | 1.9 to 2.5 | 9 |
+| comparator | 90, and 90 for its fault | under 0.2 | 11 |
+| encoder | 3 | 2 to 3 | 7 |
+| comparator_tran, isrc, loop, startup, noise, rtl | 17 | under 1.4 | 5 |
 
-The model's runs are half their former cost and the trim's a third, since
-the power-up has no forced steps (doc/failures.md). The whole is still
-about twice the plan's 350 CPU-minutes and over its 60 minutes, and the
+The adc runs include the capture and cml2cmos, held off, since 7598c46.
+The model's runs carry two short holds for the droop. The whole is
+still well over the plan's 350 CPU-minutes and its 60 minutes, and the
 30-minute aim is not met: the stress deck (it keeps its forced steps), the
 adc conversions and the capture bench cost most. Issue "Power-up without
 forced steps, CI inside its budget" takes the run time next (R-18, R-26).

@@ -82,7 +82,7 @@ corners of the results in section 5 combine them as stated there.
 ## 5. Results
 
 The following table gives the specified figures at each corner. Every
-figure comes from CI-f134944, the clean-clone CI run of commit f134944.
+figure comes from CI-ce66b7c, the clean-clone CI run of commit ce66b7c.
 Whole-converter figures are transistor-level with the extracted ladder
 (capacitance only) and every other block schematic; the linearity figures
 come from the real-number model with thresholds measured on transistors with
@@ -103,7 +103,7 @@ fast_hot = ff, 2.625 V, 85 C.
 | Endpoint INL, 8 samples | <= 0.6 LSB | 0.21-0.31 | 0.19-0.30 | 0.24-0.38 | model |
 | DNL, 8 samples | <= 0.8 LSB | 0.21-0.30 | 0.20-0.28 | 0.25-0.36 | model |
 | Missing codes, 8 samples | 0 | 0 | 0 | 0 | model |
-| Model ENOB, nominal part | within 0.3 bit of 4.71 | 4.68 | | | model |
+| Model ENOB, nominal part | within 0.3 bit of 4.71 | 4.65 | | | model |
 | Largest npn13G2 Vce at 2.625 V | <= 1.5 V | 1.436 V | 1.458 V | 1.365 V | stress, schematic, extracted ladder |
 | Bias loop phase margin | >= 45 deg | 59.7 | 64.2 | 54.7 | loop, schematic |
 | Bias start-up after VCC reaches 95 % | <= 1000 ns | 189 ns | 201 ns | 200 ns | startup, schematic |
@@ -116,14 +116,14 @@ takes it.
 
 ## 6. Typical performance curves
 
-The spectrum of the 64-sample record at typical (adc bench, CI-f134944,
+The spectrum of the 64-sample record at typical (adc bench, CI-ce66b7c,
 schematic with the extracted ladder, trim code 6) is shown below.
 
 ![Spectrum and codes at typical](spectrum_typ.png)
 
 INL and DNL of the first mismatch sample at typical are shown below, from
 the model with the thresholds that the model bench measured on the front end
-on transistors (CI-f134944, model bench, typ sample 1; `make model-plots`
+on transistors (CI-ce66b7c, model bench, typ sample 1; `make model-plots`
 draws the nominal part).
 
 ![INL and DNL from the model](model_linearity.png)
@@ -149,7 +149,7 @@ at comparator 16's preamplifier output from 1 MHz to 200 GHz, and refers the
 integrated output noise to the input through the path's low-frequency gain.
 
 The following table gives the estimate at each corner (noise bench,
-CI-f134944, schematic with the extracted ladder). It is about 0.04 LSB rms,
+CI-ce66b7c, schematic with the extracted ladder). It is about 0.04 LSB rms,
 well below the 3.6 mV rms of quantisation.
 
 | Corner | Input-referred noise, estimate |
@@ -169,7 +169,8 @@ the latch edge.
 
 | Parameter | Value |
 |---|---|
-| Aperture delay, CLK pin falling edge to sampling instant | 39.9 ps at typ, 43.5 ps at slow_cold, 35.8 ps at fast_hot (tha bench, CI-f134944) |
+| Aperture delay, CLK pin falling edge to sampling instant | 39.9 ps at typ, 43.5 ps at slow_cold, 35.8 ps at fast_hot (tha bench, CI-ce66b7c) |
+| Hold droop of the held input | 0.053 to 0.056 per ns at typ, 0.057 to 0.060 at slow_cold, 0.053 to 0.055 at fast_hot, about 1.1 % from sampling to the latch edge (model bench, CI-ce66b7c, 8 samples a corner) |
 | Latency | the sample of falling edge n is on DP/DN after the rising edge 1.5 periods later |
 | Output code | Gray, Gray(k) = k xor (k >> 1), bit 0 the least significant |
 

@@ -417,6 +417,13 @@ found by hand analysis of the levels before simulation.
 - **The deck's stop time missed the last counted clock edge, and the deck
   and the model wrote the same parameter file** (model bench, typ). Fix: the
   stop time follows the last edge, and the files have their own names.
+- **The droop read from the first 50 ps of the hold came out a third low**
+  (model bench, typ: 0.038/ns instead of 0.054/ns). Cause: the clock edge
+  leaves LA-LB ringing for up to 140 ps (slow_cold), and a line fitted
+  across it takes the ringing for part of the decay. Fix: the droop is read
+  150 to 450 ps after each edge, where the decay is straight at all three
+  corners; moving either end of the window by 10 to 50 ps changes it by
+  2 % or less.
 
 ## Capture and cml2cmos
 

@@ -123,35 +123,34 @@ INL of 1 LSB.
 
 ## 5. Results
 
-The figures below come from `signoff sim signoff/salfa.toml model -j 3`,
-which ran the bench at every corner with its 8 mismatch samples and once
-at typical without mismatch. The front end is schematic, the ladder its
-extraction (capacitance only). Each cell gives the range over the samples.
+The figures below come from CI-ce66b7c, the clean-clone CI run of commit
+ce66b7c, in which signoff ran the bench at every corner with its 8 mismatch
+samples and once at typical without mismatch. The front end is schematic,
+the ladder its extraction (capacitance only). Each cell gives the range
+over the samples.
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| inl_lsb | <= 0.6 | 0.14 - 0.39 | 0.19 - 0.38 | 0.24 - 0.50 |
-| dnl_lsb | <= 0.8 | 0.19 - 0.34 | 0.18 - 0.30 | 0.22 - 0.42 |
+| inl_lsb | <= 0.6 | 0.21 - 0.31 | 0.19 - 0.30 | 0.24 - 0.38 |
+| dnl_lsb | <= 0.8 | 0.21 - 0.30 | 0.20 - 0.28 | 0.25 - 0.36 |
 | missing_codes | 0 | 0 | 0 | 0 |
-| enob (bit) | | 4.77 - 5.07 | 4.66 - 4.82 | 4.52 - 4.84 |
-| gain | | 0.955 - 0.974 | 0.955 - 0.976 | 0.927 - 0.945 |
-| compression | | 1.22 - 1.27 % | 1.32 - 1.67 % | 0.96 - 1.01 % |
-| bw_ghz | | 17.7 - 18.3 | 12.6 - 13.0 | 20.8 - 21.3 |
-| aperture_ps | | 48.9 - 52.0 | 56.0 - 59.6 | 43.5 - 46.3 |
-| hysteresis_mv | | 3.6 - 3.9 | 10.2 - 13.3 | 2.8 - 3.1 |
+| enob (bit) | | 4.64 - 5.02 | 4.70 - 4.86 | 4.53 - 4.78 |
+| gain | | 0.964 - 0.984 | 0.981 - 1.003 | 0.931 - 0.949 |
+| compression | | 0.76 - 0.81 % | 0.72 - 0.77 % | 0.78 - 0.84 % |
+| bw_ghz | | 17.6 - 18.2 | 12.9 - 13.2 | 20.8 - 21.3 |
+| aperture_ps | | 49.1 - 52.1 | 55.8 - 59.4 | 43.5 - 46.4 |
+| droop_per_ns (1/ns) | | 0.053 - 0.056 | 0.057 - 0.060 | 0.053 - 0.055 |
+| hysteresis_mv | | 3.1 - 3.3 | 3.2 - 3.3 | 3.9 - 4.4 |
 
-At typical without mismatch the model gives enob 4.75 at trim code 5,
-0.04 bit above the transistors' enob_tt of 4.71, with inl 0.11 LSB and dnl
-0.03 LSB. Its effective sampling delay of 41.0 ps agrees with the tha
-bench's aperture delay of 39.9 ps. The ramps read the thresholds up to
-13 mV apart at slow_cold (3.9 mV at typical), so that corner's thresholds
-rest on the cancellation between the two directions.
+At typical without mismatch the model gives enob 4.65 at trim code 6,
+0.05 bit below the transistors' enob_tt of 4.71, with inl 0.06 LSB and dnl
+0.02 LSB. Its aperture_ps of 50.0 ps less the one-pole time constant of
+8.9 ps (17.9 GHz) gives an effective sampling delay of 41.1 ps, against
+the tha bench's aperture delay of 39.9 ps.
 
-One run took 3.9 CPU-minutes (the 25 runs took 5831 s of user time),
-over the budget of 3 CPU-minutes a run: the power-up's forced 0.25 ns
-steps through its first 100 ns made 1818 of the run's 2494 time points at
-typical. The forced steps are gone (doc/failures.md, review R-19): in the
-clean-clone CI of f134944 the front end's ngspice run took 99 to 119 s of
-user time (25 runs; the one at typ stopped at 402 ns and took 153 s more
-at a 0.5 ns step bound). Each run's command.log gives its own time, from
-scripts/salfa_meas.py.
+The 25 front-end runs took 119 to 157 s of ngspice user time each (3468 s
+in all), none of them with the bounded retry. The power-up has no forced
+steps since f134944 (doc/failures.md, review R-19); before, one run took
+3.9 CPU-minutes, of which the forced 0.25 ns steps through the first
+100 ns made 1818 of 2494 time points at typical. Each run's command.log
+gives its own time, from scripts/salfa_meas.py.
