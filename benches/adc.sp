@@ -59,11 +59,7 @@ Vtick TICK 0 pulse(0 1m {ttick} 10p 10p 0 20p)
 Rtick TICK 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
-* test mode off: TEST_EN and TCK held low by 1.2 V CMOS drivers (about 200 ohm)
-Vten TENS 0 0
-Vtck TCKS 0 0
-Rten TENS TEST_EN 200
-Rtck TCKS TCK 200
+.include $ROOT/benches/test_off.inc
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 + DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 TEST_EN TCK Q0 Q1 Q2 Q3 Q4 QV salfa_adc
 * host receiver load on each output

@@ -62,11 +62,7 @@ Vpu PU 0 pulse(0 1m 50p 0.25n 0.25n 0.25n 1n 100)
 Rpu PU 0 1k
 Rckp CKPS CLKP 50
 Rckn CKNS CLKN 50
-* test mode off: TEST_EN and TCK held low by 1.2 V CMOS drivers (about 200 ohm)
-Vten TENS 0 0
-Vtck TCKS 0 0
-Rten TENS TEST_EN 200
-Rtck TCKS TCK 200
+.include $ROOT/benches/test_off.inc
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 + DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 TEST_EN TCK Q0 Q1 Q2 Q3 Q4 QV salfa_adc
 Cdp0 DP0 0 50f

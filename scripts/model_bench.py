@@ -108,9 +108,6 @@ def main():
             code = trim_bench.predicted_code(fs)
         thresholds = thresholds * model_front.trim_scale(code, trim_bench.RESET_CODE)
 
-        if front["droop_per_ns"] < 0:
-            raise m.MeasureError(f"the held output grows in hold (droop_per_ns = {front['droop_per_ns']:.4g}), "
-                                 "which the model does not take")
         write_params("model_params.txt", front, thresholds)
         lin = linearity.measure(thresholds)
         codes = run_model("model_params.txt", "model_codes.txt")

@@ -93,11 +93,11 @@ def deck(header, netlist, codes, vdd, vdd_logic):
 
     The macro powers up from 0 V (VCC and VDDL ramp as benches/power_up.inc
     sets, transient from zero: uic) with the clock stopped high, so the T/H
-    tracks. After POWER_UP_NS, for each code in turn, the differential input rests at the
-    low end of the first window, ramps through it in RAMP_NS, steps to the
-    second window and ramps through that: 1 mV/ns, slow enough that the T/H,
-    ladder and preamp lag (about 0.1 mV) is the same at both thresholds and
-    drops out of their difference. The TRIM pins step to the next code
+    tracks. After POWER_UP_NS, for each code in turn, the differential
+    input rests at the low end of the first window, ramps through it in
+    RAMP_NS, steps to the second window and ramps through that: 1 mV/ns,
+    slow enough that the T/H, ladder and preamp lag (about 0.1 mV) is the
+    same at both thresholds and drops out of their difference. The TRIM pins step to the next code
     SETTLE_CODE_NS before its window. One run is one mismatch draw.
     The operating point fails in ngspice (the kit's HBT self-heating returns
     NaN from the first Newton step, and gmin stepping, source stepping and
@@ -162,11 +162,7 @@ Rin NN1 VINN 50
 * clock stopped high (the T/H tracks), CML around VCC-0.3 V
 Vckp CLKP 0 pwl(0 0 {tsup:g}n {vdd - 0.2:g})
 Vckn CLKN 0 pwl(0 0 {tsup:g}n {vdd - 0.4:g})
-* test mode off: TEST_EN and TCK held low by 1.2 V CMOS drivers (about 200 ohm)
-Vten TENS 0 0
-Vtck TCKS 0 0
-Rten TENS TEST_EN 200
-Rtck TCKS TCK 200
+.include {ROOT}/benches/test_off.inc
 XADC VCC VDDL 0 VINP VINN CLKP CLKN VREF TRIM0 TRIM1 TRIM2 TRIM3
 + DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 DP4 DN4 TEST_EN TCK Q0 Q1 Q2 Q3 Q4 QV salfa_adc
 .options method=gear reltol=1e-4 klu

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_model.py  real-number model and model bench steps
+# ------------------------------------------------------------------------------
 """Known-answer tests of the real-number model (model/salfa_model.sv) in Icarus,
 and of the model bench's own steps (scripts/model_bench.py)."""
 import os
@@ -76,7 +79,8 @@ def test_latency_and_capture(tmp_path):
                      "reloaded": f"{g11} 1", "disabled": "00000 0", "reenabled": f"{g11} 0"}
 
 
-@pytest.mark.parametrize("text", ["bogus 1\n", "th5\n", "th5 0.1abc\n", "th32 0.1\n", "gain -1\n"])
+@pytest.mark.parametrize("text", ["bogus 1\n", "th5\n", "th5 0.1abc\n", "th32 0.1\n", "gain -1\n",
+                                  "droop_per_ns -0.01\n"])
 def test_garbled_parameters_fail(tmp_path, text):
     with pytest.raises(m.MeasureError):
         convert(tmp_path, text)

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_model_front.py  front-end measurements for the model
+# ------------------------------------------------------------------------------
 """Known-answer tests of the front-end measurements (scripts/model_front.py).
 
 The waveforms are written from known figures: thresholds with offsets, a

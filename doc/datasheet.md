@@ -170,7 +170,7 @@ the latch edge.
 | Parameter | Value |
 |---|---|
 | Aperture delay, CLK pin falling edge to sampling instant | 39.9 ps at typ, 43.5 ps at slow_cold, 35.8 ps at fast_hot (tha bench, CI-ce66b7c) |
-| Hold droop of the held input | 0.053 to 0.056 per ns at typ, 0.057 to 0.060 at slow_cold, 0.053 to 0.055 at fast_hot, about 1.1 % from sampling to the latch edge (model bench, CI-ce66b7c, 8 samples a corner) |
+| Hold droop of the held input | 0.053 to 0.056 per ns at typ, 0.057 to 0.060 at slow_cold, 0.053 to 0.055 at fast_hot, about 1.1 % from sampling to the latch edge (model bench, CI-ce66b7c, schematic with the extracted ladder, 8 samples a corner) |
 | Latency | the sample of falling edge n is on DP/DN after the rising edge 1.5 periods later |
 | Output code | Gray, Gray(k) = k xor (k >> 1), bit 0 the least significant |
 

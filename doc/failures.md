@@ -418,7 +418,8 @@ found by hand analysis of the levels before simulation.
   and the model wrote the same parameter file** (model bench, typ). Fix: the
   stop time follows the last edge, and the files have their own names.
 - **The droop read from the first 50 ps of the hold came out a third low**
-  (model bench, typ: 0.038/ns instead of 0.054/ns). Cause: the clock edge
+  (model bench, typ, on a first cut of 52f83d3, schematic with the
+  extracted ladder: 0.038/ns instead of 0.054/ns). Cause: the clock edge
   leaves LA-LB ringing for up to 140 ps (slow_cold), and a line fitted
   across it takes the ringing for part of the decay. Fix: the droop is read
   150 to 450 ps after each edge, where the decay is straight at all three
@@ -476,7 +477,8 @@ found by hand analysis of the levels before simulation.
   power-up change removed; the top level can take the test path back at
   about 20 CPU-minutes more in CI. It did so in 7598c46, with TEST_EN and
   TCK brought out to the decks and held low there through 200 ohm. The
-  adc bench at typ (`signoff sim`, nominal part) then gave the same codes
+  adc bench at typ (`signoff sim` on 7598c46, nominal part, schematic with
+  the extracted ladder) then gave the same codes
   as the CI of f134944 in all three runs (enob_tt 4.7079, 85 C 4.7824,
   3 GS/s 5.0232) and 403.32 mW, at 1256, 1248 and 1172 s of ngspice user
   time for the conversions.

@@ -89,8 +89,8 @@ that the output offset and any common drift drop out. The window starts
 corners, so the rate holds over the model's own hold, from the aperture
 delay to the rising edge. At typical without mismatch it is 0.055/ns, a
 1.1 % loss over that hold, and the model's enob moves from 4.68 to 4.65
-(`signoff sim signoff/salfa.toml model --corner typ --samples 0`, on
-52f83d3).
+(`signoff sim signoff/salfa.toml model --corner typ --samples 0` on
+52f83d3, front end schematic with the extracted ladder).
 
 At the tester's conditions (27 C, 2.5 V, which the typical corner is) the
 thresholds are scaled to the code that the tester's trim keeps
