@@ -400,9 +400,11 @@ every other block is its schematic.
      - Generate the probe into build/, one shared include, one ngspice
        helper, the house style.
      - clkbuf.spice and bias.spice are in the house style. The whole-macro
-       decks take their supplies from benches/power_up.inc, and adc_bench,
-       trim_bench and model_bench share one ngspice call
-       (salfa_meas.run_ngspice, tests/test_run_ngspice.py). Open (issue
+       decks take their supplies from benches/power_up.inc, the adc, stress
+       and trim decks hold the test pins low through benches/test_off.inc,
+       and adc_bench, trim_bench and model_bench build their decks and call
+       ngspice through salfa_meas (deck_with_header, run_ngspice,
+       tests/test_run_ngspice.py). Open (issue
        "Power-up without forced steps"): the generated probe, the stress
        deck's own supplies, the isrc law.
    * - R-22
